@@ -1,0 +1,65 @@
+BUILD := build
+PYTHON := python3
+VENV := $(BUILD)/venv
+CONFIG := signoff/batram.toml
+
+GENERATED := cells/sram_core.spice cells/batram.spice benches/read.vec \
+	benches/read_schedule.inc benches/array_start.inc benches/core_start.inc
+
+.PHONY: all netlists check-generated test bist bitcell200 clean
+
+all: $(BUILD)/rtl/bist_cosim.so
+
+# GENERATED NETLISTS AND STIMULUS
+netlists:
+	$(PYTHON) scripts/gen_core.py cells/sram_core.spice
+	$(PYTHON) scripts/gen_batram.py cells/batram.spice
+	$(PYTHON) benches/read_stimulus.py benches
+	$(PYTHON) benches/array_start.py benches
+
+# The committed copies must equal what the scripts type out now.
+check-generated:
+	rm -rf $(BUILD)/generated
+	mkdir -p $(BUILD)/generated
+	$(PYTHON) scripts/gen_core.py $(BUILD)/generated/sram_core.spice
+	$(PYTHON) scripts/gen_batram.py $(BUILD)/generated/batram.spice
+	$(PYTHON) benches/read_stimulus.py $(BUILD)/generated
+	$(PYTHON) benches/array_start.py $(BUILD)/generated
+	for file in $(GENERATED); do \
+		cmp $$file $(BUILD)/generated/$$(basename $$file) || exit 1; \
+	done
+
+# BIST FOR D_COSIM
+# vlnggen names the library after the first source ending in .v, so the
+# wrapper is linked in under that name. The grep stops the build if Verilator
+# ever lists the input vectors in another order than the deck expects.
+$(BUILD)/rtl/bist_cosim.so: rtl/bist_cosim.sv rtl/bist.sv
+	rm -rf $(BUILD)/rtl/bist_cosim_obj_dir $@
+	mkdir -p $(BUILD)/rtl
+	ln -sf $(abspath rtl/bist_cosim.sv) $(BUILD)/rtl/bist_cosim.v
+	cd $(BUILD)/rtl && ngspice vlnggen -- --top-module bist_cosim \
+		bist_cosim.v $(abspath rtl/bist.sv)
+	grep -o "control\|qb_levels\|q_levels" $(BUILD)/rtl/bist_cosim_obj_dir/inputs.h \
+		| paste -sd " " | grep -qx "control q_levels qb_levels"
+	test -f $@
+
+# TESTS
+$(VENV)/bin/pytest: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/pytest -q tests
+
+# MAIN JOB: the BIST on the whole macro at typical
+bist: $(BUILD)/rtl/bist_cosim.so
+	signoff sim $(CONFIG) bist --corner tt
+
+# Bitcell margins with 200 mismatch samples, run outside CI
+bitcell200:
+	signoff sim $(CONFIG) read_snm write_trip hold_snm -j 2 --samples 200 \
+		--out $(BUILD)/signoff/bitcell200
+
+clean:
+	rm -rf $(BUILD)

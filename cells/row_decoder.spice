@@ -1,0 +1,100 @@
+.subckt row_decoder a0 a1 a2 a3 le le_n wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_far vdd vss
+
+* ADDRESS LATCHES
+xlat0 a0 le le_n at0 ac0 vdd vss row_decoder_latch
+xlat1 a1 le le_n at1 ac1 vdd vss row_decoder_latch
+xlat2 a2 le le_n at2 ac2 vdd vss row_decoder_latch
+xlat3 a3 le le_n at3 ac3 vdd vss row_decoder_latch
+
+* PREDECODERS
+xpl0 ac1 ac0 lo0 vdd vss row_decoder_predecode
+xpl1 ac1 at0 lo1 vdd vss row_decoder_predecode
+xpl2 at1 ac0 lo2 vdd vss row_decoder_predecode
+xpl3 at1 at0 lo3 vdd vss row_decoder_predecode
+xph0 ac3 ac2 hi0 vdd vss row_decoder_predecode
+xph1 ac3 at2 hi1 vdd vss row_decoder_predecode
+xph2 at3 ac2 hi2 vdd vss row_decoder_predecode
+xph3 at3 at2 hi3 vdd vss row_decoder_predecode
+
+* WORD-LINE DRIVERS
+xrow0 hi0 lo0 wlen wl0 vdd vss row_decoder_driver
+xrow1 hi0 lo1 wlen wl1 vdd vss row_decoder_driver
+xrow2 hi0 lo2 wlen wl2 vdd vss row_decoder_driver
+xrow3 hi0 lo3 wlen wl3 vdd vss row_decoder_driver
+xrow4 hi1 lo0 wlen wl4 vdd vss row_decoder_driver
+xrow5 hi1 lo1 wlen wl5 vdd vss row_decoder_driver
+xrow6 hi1 lo2 wlen wl6 vdd vss row_decoder_driver
+xrow7 hi1 lo3 wlen wl7 vdd vss row_decoder_driver
+xrow8 hi2 lo0 wlen wl8 vdd vss row_decoder_driver
+xrow9 hi2 lo1 wlen wl9 vdd vss row_decoder_driver
+xrow10 hi2 lo2 wlen wl10 vdd vss row_decoder_driver
+xrow11 hi2 lo3 wlen wl11 vdd vss row_decoder_driver
+xrow12 hi3 lo0 wlen wl12 vdd vss row_decoder_driver
+xrow13 hi3 lo1 wlen wl13 vdd vss row_decoder_driver
+xrow14 hi3 lo2 wlen wl14 vdd vss row_decoder_driver
+xrow15 hi3 lo3 wlen wl15 vdd vss row_decoder_driver
+
+* DUMMY ROW
+* Always selected, so its far end rises and falls with every word line. The
+* control block waits for it before precharge, and the sense timer starts from it.
+xrowd vdd vdd wlen wl_far vdd vss row_decoder_driver
+
+xdum0 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum1 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum2 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum3 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum4 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum5 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum6 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum7 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum8 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum9 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum10 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum11 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum12 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum13 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum14 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+xdum15 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+* wire of the dummy line, 16 cells of 3.7 um at 0.2 fF/um (estimated)
+cwire wl_far vss 11.8f
+.ends row_decoder
+
+.subckt row_decoder_latch d le le_n q qb vdd vss
+
+* Transparent while le is high. qb and q are buffered copies for the predecoders.
+xip1 sp d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.89 ps=2.26 $ input stage, speed from pin to store
+xip2 x le_n sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.89 $ clocked pull-up
+xin2 x le sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=1.05 $ clocked pull-down
+xin1 sn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=1.05 ps=1.42 $ input stage
+xfp1 fp y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=1.05 ps=1.42 $ keeper, minimum
+xfp2 x le fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=1.05 $ keeper clock, off while transparent
+xfn2 x le_n fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=1.05 $ keeper clock
+xfn1 fn y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=1.05 ps=1.42 $ keeper, minimum
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ store, drives the keeper and one inverter
+xyn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pull-up
+xqp q x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four predecoder gates and wire
+xqn q x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pull-up
+xqbp qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four predecoder gates and wire
+xqbn qb y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pull-up
+.ends row_decoder_latch
+
+.subckt row_decoder_predecode a b out vdd vss
+xp1 outb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xp2 outb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xn1 outb a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.89 $ series pair, twice the single NMOS
+xn2 m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.89 ps=2.26 $ series pair
+xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four NAND3 inputs and 26 um of wire, about 18 fF
+xon out outb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up
+.ends row_decoder_predecode
+
+.subckt row_decoder_driver hi lo wlen wl vdd vss
+* wlen arrives last, so it sits on the NMOS nearest the output
+xp1 wlb hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up into the driver input
+xp2 wlb lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xp3 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+xn3 wlb wlen m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1323 pd=3.1 ps=2.73 $ three in series, three times the single NMOS
+xn2 m2 lo m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.1323 pd=2.73 ps=2.73 $ three in series
+xn1 m1 hi vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.3654 pd=2.73 ps=3.1 $ three in series
+xdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises 16 access gates and 12 fF of wire, about 30 fF
+xdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-up
+.ends row_decoder_driver

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Each finding below is a case
+that the plan failed, with its severity, the fix now in the design and the test
+or run that shows the fix. A second reading of the plan, also without
+simulation, gave cases A1 and A2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Input latches transparent on CLK low pass the next address, data or
+       WRITE about 0.4 ns after the fall at ss_hot, while the word line, WEN
+       and the timer output are still high. The old row takes new data, SAE
+       pulses in precharge, or a second word line fires.
+     - high
+     - Latches are transparent only while precharge is on, and precharge
+       starts only once the far-end dummy word line, WEN and the timer output
+       have fallen (a NOR with three series PMOS and two more stages,
+       ``control``). Precharge and the word line never overlap.
+     - ``read`` bench, second case: inputs move 0, 0.35 and 0.7 ns after the
+       CLK fall and every row touched is read back (``readback_errors``). The
+       bench prints ``precharge_gap_ps``, the gap between the far-end word
+       line at 10% and the precharge gates at 10% of their swing, at both
+       edges, held to 50 ps by the project's own row ``precharge_gap``.
+   * - 2
+     - The BIST compares a read at the edge where it is captured, so it sees
+       the previous read, it never compares QB, and a BIST that never runs
+       reports zero errors.
+     - high
+     - Q and QB are compared one full cycle after the capture edge, with one
+       trailing cycle. Q must also hold the last read word through writes.
+       ``bit_errors`` adds the compares that were due and not made, and is
+       printed only once ``done`` is high.
+     - ``bist`` bench on the whole macro (rows ``function_typical`` and
+       ``bist_patterns``). The stuck-bit case and the logic fault come with
+       the bench around the model, which is not built yet (listed in
+       ``signoff/pending``).
+   * - 3
+     - Each check reads the word that it has just written, so a stuck address
+       bit, a row selected twice or SAE firing only on writes all pass.
+     - high
+     - March in the same 64 cycles: write P(a) upwards, read P(a) and write
+       ~P(a) upwards, read ~P(a) downwards.
+     - ``rtl/bist.sv`` and the ``bist`` bench. The stuck address and doubled
+       row cases need the model bench (pending).
+   * - 4
+     - Q before the timed read is the output latch's power-up state, so some
+       columns never move, and the split follows a write that discharged the
+       same bitline.
+     - medium
+     - Output latches start from ``.ic``. The read bench writes D far and ~D
+       near, reads near, times far, then repeats with D and ~D swapped.
+       ``access_ns`` is the latest of the 32 crossings and ``split_mv`` the
+       smallest column at its SAE crossing.
+     - ``read`` bench, every corner.
+   * - 5
+     - Bitcell sigma budgets below the kit's mismatch (write trip sigma about
+       50 mV, read SNM sigma about 23 mV at near-minimum sizes) make the
+       plan's target means fail the limits.
+     - medium
+     - Access device at 0.63 um (threshold sigma about 36 mV against 59 mV at
+       0.42 um). The means are now far above the corrected targets.
+     - Rows ``read_snm_*``, ``write_trip_*`` and ``hold_snm_*`` in CI. The
+       200-sample confirmation is ``make bitcell200``, run once outside CI on
+       2026-12-25 (9 minutes on two cores): read SNM 209.8 mV, write trip
+       456.5 mV and hold SNM 284.0 mV, each mean less four sigma, against
+       80, 250 and 100 mV.
+   * - 6
+     - A BIST run of about 700 ns takes 25 to 30 minutes on one thread,
+       against signoff's 30-minute default.
+     - high
+     - The macro decks use KLU and a 0.5 ns step limit, which took a 45 ns
+       stretch of the read deck from 164 s to 55 s. Decks save only the nodes
+       they measure. The bist bench's minutes are set from a timed ss_hot
+       run. Both circuit faults rerun the read deck at one corner.
+     - Timed ``bist`` run at ss_hot and the CI wall time, both in the README.
+   * - 7
+     - Verilator is two-state, so a Q between the bridge thresholds keeps its
+       last value, and default bridge delays and output levels shift and
+       weaken the BIST's edges.
+     - medium
+     - Every Q and QB goes through two single-threshold bridges at 10% and
+       90% of VDD, which must agree. Bridges and d_cosim have 10 ps delays,
+       DACs 100 ps ramps and ``out_high`` at VDD.
+     - ``bist`` bench deck.
+   * - A1
+     - No bench moves an input near the CLK rise. A latch that closes up to
+       0.5 ns after the rise at ss_hot lets an input changed 0.35 ns after the
+       rise (within the 0.3 ns hold) write the wrong word, and both benches
+       pass.
+     - high
+     - The latch enable falls three gate stages after the CLK pin, directly
+       from the clock rather than from the precharge driver.
+     - ``read`` bench, second case: A, D and WRITE also move 0.5 ns before
+       and 0.3 ns after the CLK rise, at every corner. ``access_ns`` and the
+       other figures are printed only when every word reads back right.
+   * - A2
+     - The model agreement row has only an upper limit, so a model that is
+       29% too fast passes.
+     - medium
+     - ``access_error_pct`` is the magnitude of the difference over the
+       transistor access time.
+     - Not built yet: the model and its tests (a model too fast and one too
+       slow) are listed in ``signoff/pending``.
