@@ -38,8 +38,8 @@ All figures below come from the transistor schematic with estimated wire
 loads. No layout has been drawn or extracted yet.
 
 Figures from `signoff run signoff/batram.toml` of 2026-12-25 in this
-repository (verdict SIGNOFF OPEN, the same run as the CI time below), on the
-schematic. The bitcell margins with 200 samples are from one `make bitcell200`
+repository (verdict SIGNOFF OPEN), on the schematic. The CI run on a fresh clone
+below gave the same figures. The bitcell margins with 200 samples are from one `make bitcell200`
 run outside CI on the same cell, also on the schematic.
 
 | Figure | Condition | Limit | Result | Status |
@@ -85,7 +85,9 @@ is on the list of open items in `signoff/pending`.
 CI (`.ci/run`) checks the generated netlists against their scripts, builds
 the BIST library, runs the tests, runs `signoff run` on every configuration in
 signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
-CI_TIME
+A whole CI run on a fresh clone with an empty HOME took 23 min 20 s of wall
+time on 8 cores (2026-12-25, SIGNOFF OPEN), most of it six BIST runs of about
+11 minutes each.
 
 ## Layout of the repository
 
