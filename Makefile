@@ -8,7 +8,7 @@ GENERATED := cells/sram_core.spice cells/batram.spice benches/read.vec \
 
 .PHONY: all netlists check-generated test bist bitcell200 clean
 
-all: $(BUILD)/rtl/bist_cosim.so
+all: $(BUILD)/rtl/bist_cosim.so layout
 
 # GENERATED NETLISTS AND STIMULUS
 netlists:
@@ -51,6 +51,16 @@ $(VENV)/bin/pytest: requirements.txt
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
+
+# CORE LAYOUT
+# The venv that the tests use holds gdstk too (requirements.txt).
+.PHONY: layout layout-png
+layout: $(VENV)/bin/pytest
+	$(VENV)/bin/python layout/sram_core.py $(BUILD)/layout/sram_core.gds
+
+# The committed picture; KLayout's Python module is in $(PYTHON_EXE).
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/layout/sram_core.gds doc/sram_core.png
 
 # MAIN JOB: the BIST on the whole macro at typical
 bist: $(BUILD)/rtl/bist_cosim.so
