@@ -178,9 +178,15 @@ echo "readback_errors = $&wrong"
 * TIMED READS
 * Access from the CLK pin at 50% to the latest of the 32 Q and QB crossings.
 * The split is taken in the direction of the stored bit at each column's SAE crossing.
+* Kickback is the largest fall of a column's high bitline from SAE at 10% to
+* the CLK fall. wl_ns and sae_ns run from the CLK pin to the far-end dummy
+* word line and to SAE, each at 50%.
 let access = 0
 let split = 10
 let energy = 0
+let kick = 0
+let word_line = 0
+let sense = 0
 let k = 0
 while k < 2
   let rise = timed{$&k}_rise
@@ -188,6 +194,15 @@ while k < 2
   let from = rise - 1e-9
   meas tran clk_at when v(clk)=$&half rise=1 td=$&from
   meas tran sae_at when v(xdut.sae)=$&half rise=1 td=$&from
+  meas tran sae_start when v(xdut.sae)=$&low rise=1 td=$&from
+  meas tran wl_at when v(xdut.wl_far)=$&half rise=1 td=$&from
+  meas tran clk_fall when v(clk)=$&half fall=1 td=$&clk_at
+  if wl_at - clk_at > word_line
+    let word_line = wl_at - clk_at
+  end
+  if sae_at - clk_at > sense
+    let sense = sae_at - clk_at
+  end
   let c = 0
   while c < 16
     let bit = floor(word / 2^c) - 2 * floor(word / 2^(c + 1))
@@ -204,6 +219,16 @@ while k < 2
     let column_split = (bl_v - blb_v) * (2 * bit - 1)
     if column_split < split
       let split = column_split
+    end
+    if bit > 0.5
+      meas tran high_top max v(xdut.bl{$&c}) from=$&sae_start to=$&clk_fall
+      meas tran high_bottom min v(xdut.bl{$&c}) from=$&sae_start to=$&clk_fall
+    else
+      meas tran high_top max v(xdut.blb{$&c}) from=$&sae_start to=$&clk_fall
+      meas tran high_bottom min v(xdut.blb{$&c}) from=$&sae_start to=$&clk_fall
+    end
+    if high_top - high_bottom > kick
+      let kick = high_top - high_bottom
     end
     let c = c + 1
   end
@@ -247,6 +272,12 @@ if wrong = 0
   echo "split_mv = $&split_mv"
   echo "energy_pj = $&energy_pj"
   echo "precharge_gap_ps = $&gap_ps"
+  let kickback_mv = kick * 1e3
+  let wl_ns = word_line * 1e9
+  let sae_ns = sense * 1e9
+  echo "kickback_mv = $&kickback_mv"
+  echo "wl_ns = $&wl_ns"
+  echo "sae_ns = $&sae_ns"
 end
 .endc
 .end

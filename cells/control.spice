@@ -1,8 +1,8 @@
-.subckt control clk write wl_far tmr le le_n pre_n wlen wen sae vdd vss
+.subckt control clk write wl_far tmr le le_n pre_n wlen wen sae rd vdd vss
 
 * CLOCK INPUT
 xclkbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pin load kept to about 4 fF for the clock buffer
-xclkbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up
+xclkbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls at the CLK rise, which starts every access
 xclkip clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the word-line enable gate only
 xclkin clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pull-up
 
@@ -18,7 +18,7 @@ xwlfn2 wx le_n wfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441
 xwlfn1 wfn wrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=1.05 ps=1.42 $ keeper, minimum
 xwrlp wrl wx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latched WRITE, drives the keeper and two gates
 xwrln wrl wx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pull-up
-xrdp rd wrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read flag for the sense-enable gate
+xrdp rd wrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read flag for the sense timer
 xrdn rd wrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pull-up
 
 * PRECHARGE INTERLOCK
@@ -33,15 +33,15 @@ xidn2 idle wen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xidn3 idle tmr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong pull-down against the stack
 
 * precharge request, low while CLK is low and the array is idle
-xprp1 pnr clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ parallel pull-up, drives three inverters
+xprp1 pnr clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends precharge at the CLK rise, drives three inverters
 xprp2 pnr idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ parallel pull-up
 xprn1 pnr clkb prm vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=4.21 $ two in series, twice the single NMOS
 xprn2 prm idle vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.21 as=0.58 pd=4.21 ps=4.58 $ two in series
 
 * PRECHARGE DRIVER
 xpr1p pr1 pnr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of three to the final stage
-xpr1n pr1 pnr vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up
-xpr2p pre_n pr1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 precharge gates and 60 um of wire, about 65 fF
+xpr1n pr1 pnr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends precharge, as strong as the pull-up
+xpr2p pre_n pr1 vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 48 precharge gates and 60 um of wire, about 65 fF
 xpr2n pre_n pr1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns precharge on, half the pull-up
 
 * LATCH ENABLE
@@ -69,12 +69,10 @@ xedp wen wenb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10
 xedn wen wenb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pull-up
 
 * SENSE ENABLE
-* rd comes from the latched WRITE, so it cannot change while tmr is high.
-xsap1 saeb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
-xsap2 saeb rd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
-xsan1 saeb tmr sam vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=4.21 $ series pair, tmr nearest the output for speed
-xsan2 sam rd vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.21 as=0.58 pd=4.21 ps=4.58 $ series pair
-xsdp sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 sense-amplifier clocks and wire, about 90 fF
-xsdn sae saeb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets the amplifiers, half the pull-up
+* The timer fires on reads only, so SAE is a plain buffer of its output.
+xsap saeb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets only
+xsan saeb tmr vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fires SAE, fan-out of four to the driver
+xsdp sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 16 sense-amplifier clocks and wire, about 110 fF
+xsdn sae saeb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets the amplifiers, not timed
 
 .ends control

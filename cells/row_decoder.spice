@@ -55,8 +55,8 @@ xdum12 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1
 xdum13 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
 xdum14 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
 xdum15 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-* wire of the dummy line, 16 cells of 3.7 um at 0.2 fF/um (estimated)
-cwire wl_far vss 11.8f
+* wire of the dummy line, as extracted on a word line of the drawn core
+cwire wl_far vss 31.6f
 .ends row_decoder
 
 .subckt row_decoder_latch d le le_n q qb vdd vss
@@ -95,6 +95,6 @@ xp3 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xn3 wlb wlen m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1323 pd=3.1 ps=2.73 $ three in series, three times the single NMOS
 xn2 m2 lo m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.1323 pd=2.73 ps=2.73 $ three in series
 xn1 m1 hi vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.3654 pd=2.73 ps=3.1 $ three in series
-xdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises 16 access gates and 12 fF of wire, about 30 fF
-xdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-up
+xdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rises 16 access gates and 32 fF of extracted wire, about 50 fF
+xdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the falling edge is not timed
 .ends row_decoder_driver

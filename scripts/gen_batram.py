@@ -8,10 +8,11 @@ ROWS = 16
 COLUMNS = 16
 
 # ESTIMATED WIRE LOADS
-# Column-wide control lines run the width of the array (16 cells of 3.7 um)
-# and wlen runs the height of the decoder (16 cells of 1.6 um), at 0.2 fF/um.
-ACROSS_FF = 0.2 * COLUMNS * 3.7
-DOWN_FF = 0.2 * ROWS * 1.6
+# Column-wide control lines run the width of the drawn array (16 cells of
+# 6.0 um) and wlen runs the height of the decoder, as tall as the array with
+# its tap rows (19.5 um), at 0.2 fF/um.
+ACROSS_FF = 0.2 * COLUMNS * 6.0
+DOWN_FF = 0.2 * 19.5
 
 BLOCKS = ["sram_core", "row_decoder", "control", "sense_timer",
           "write_driver", "sense_amp", "output_latch"]
@@ -32,8 +33,8 @@ def netlist():
         f".subckt batram clk write {addresses} {data} {outputs} {complements} vdd vss",
         "",
         "* CONTROL AND TIMING",
-        "xcontrol clk write wl_far tmr le le_n pre_n wlen wen sae vdd vss control",
-        "xtimer wl_far tmr vdd vss sense_timer",
+        "xcontrol clk write wl_far tmr le le_n pre_n wlen wen sae rd vdd vss control",
+        "xtimer wl_far rd tmr vdd vss sense_timer",
         f"xdecoder {addresses} le le_n wlen {word_lines} wl_far vdd vss row_decoder",
         "",
         "* ARRAY",
