@@ -10,7 +10,7 @@ A nominal bitcell is symmetric, so the operating point can leave it at mid-rail,
 
 ## Split at sense-enable far above the plan
 
-The plan sized the sense timer for a 30 fF bitline that falls 110 mV in about 50 ps at ss_hot. With the sense amplifier's 4/0.5 input pair the bitline is close to that, but the cell reads 100 to 200 uA, so the falling line is within 0.2 V of ground by the time SAE rises, 0.5 ns after the far-end word line at ss_hot. The split is therefore 1.4 to 1.9 V at every corner and the sense margin is set by the cell, not the timer. We kept the two tracking stages because read access at ss_hot is 1.6 ns against 4.0 ns and the energy is within its limit, and a shorter timer would only trade margin for speed that is not needed.
+The plan sized the sense timer for a 30 fF bitline that falls 110 mV in about 50 ps at ss_hot. With the sense amplifier's 4/0.5 input pair the bitline is close to that, but the cell reads 100 to 200 uA, so the falling line is within 0.2 V of ground by the time SAE rises, 0.5 ns after the far-end word line at ss_hot. The split is therefore 1.4 to 1.9 V at every corner and the sense margin is set by the cell, not the timer. We first kept the two tracking stages because read access at ss_hot was 1.6 ns against 4.0 ns. Once the core was drawn, one stage was taken out to shorten read access (read_access.md), and the split is still above 1.1 V.
 
 ## Fault that was not caught
 
