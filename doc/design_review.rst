@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began. Each finding below is a case
 that the plan failed, with its severity, the fix now in the design and the test
 or run that shows the fix. A second reading of the plan, also without
-simulation, gave cases A1 and A2.
+simulation, gave cases A1 and A2. Findings 8 to 12 come from a reading of the
+plan together with the first cut's netlists, decks and read waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,53 @@ simulation, gave cases A1 and A2.
        transistor access time.
      - Not built yet: the model and its tests (a model too fast and one too
        slow) are listed in ``signoff/pending``.
+   * - 8
+     - On the schematic at ss_hot the split passes 150 mV about 0.1 ns
+       after the far-end word line, but SAE came 0.42 ns after it through two
+       tracking stages and a NAND2 driver. A smaller split was never at risk,
+       and the timer alone could give back only about 0.1 ns.
+     - high
+     - One tracking stage is kept. The read flag gates that stage, so SAE is
+       a plain two-inverter buffer. The CLK-rise path to the end of
+       precharge, the word-line driver and the output latch were sped up,
+       with no margin eased. Read access at ss_hot on the extracted core went
+       from 1.78 to 1.36 ns (``doc/notes/read_access.md``).
+     - ``read`` bench at every corner on the extracted core in CI
+       (``read_access``, ``sense_split``, ``read_readback``,
+       ``precharge_gap``), which also prints ``kickback_mv``, ``wl_ns`` and
+       ``sae_ns``.
+   * - 9
+     - Extracted capacitors hold only the wiring (4.5 fF on a bitline), so a
+       split taken from them is several times too large, and a Pelgrom sigma
+       of the input pair alone is about half the measured offset sigma.
+     - medium
+     - The model takes the bitline slew from one extracted column with its
+       precharge devices, write driver and sense amplifier, and the sigma
+       from the input pair and the latch NMOS pair, checked once against the
+       offset row.
+     - Not built yet: the model bench and the sigma check, listed in
+       ``signoff/pending`` under ``model_agreement``.
+   * - 10
+     - A slip inside a block moves the model and the transistors alike, so
+       ``model_agreement`` cannot catch a circuit fault that slows access to
+       3 ns.
+     - medium
+     - The model bench prints its own access time, held by a project row at
+       ss_hot to 2.05 ns, and the model-moving fault is aimed at that row.
+     - Not built yet: the row and the fault are listed in
+       ``signoff/pending`` (``model_access``, ``model_fault``).
+   * - 11
+     - With P(a) = {a, ~a, a, ~a}, ~P(a) equals P(~a), so a write to word 2
+       that also lands on word 13 passes the whole march.
+     - medium
+     - P(a) = {a, ~a, a, 4'b0101}.
+     - Not built yet: the pattern change and the doubled-row case of the
+       bench around the model are listed in ``signoff/pending``
+       (``bist_pattern``, ``bist_bench``).
+   * - 12
+     - A bench around the model with no corner cannot read the model
+       bench's block results, because benches share none.
+     - medium
+     - ``bist_rtl`` runs at tt with the model's blocks in its ``cell`` and
+       makes its own block runs.
+     - Not built yet: listed in ``signoff/pending`` under ``bist_bench``.
