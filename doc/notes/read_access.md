@@ -49,9 +49,9 @@ From `signoff sim signoff/batram.toml read --corner tt,ss_hot,ff_cold,fastn_hot,
 |---|---|---|---|---|---|---|---|
 | tt | 0.940 | 0.436 | 0.628 | 1413 | 641 | 164 | 5.77 |
 | ss_hot | 1.361 | 0.617 | 0.887 | 1121 | 559 | 251 | 4.79 |
-| ff_cold | 0.671 | 0.317 | 0.457 | 1670 | 734 | 109 | 6.80 |
-| fastn_hot | 1.124 | 0.515 | 0.751 | 1238 | 508 | 210 | 4.61 |
-| slown_cold | 1.162 | 0.535 | 0.763 | 1291 | 592 | 200 | 4.63 |
+| ff_cold | 0.671 | 0.317 | 0.457 | 1670 | 734 | 109 | 6.69 |
+| fastn_hot | 1.162 | 0.535 | 0.763 | 1291 | 592 | 200 | 4.63 |
+| slown_cold | 1.124 | 0.515 | 0.751 | 1238 | 508 | 210 | 4.61 |
 
 Read energy at tt rose from 5.37 to 5.77 pJ with the larger drivers, against 8 pJ.
 
