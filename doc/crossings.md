@@ -55,9 +55,9 @@ The bitcell keeps wide margins at every crossing. The lowest read SNM margin is 
 
 The offset sigma from 10 samples is 10.01 mV at ff_hot, which signoff reports as missed. The same 10 seeds give 9.0 to 10.5 mV at the locked corners too (fastn_hot 10.48 mV), so the first 10 draws are simply wide. With the row's own 30 samples the crossings give 6.3 to 7.6 mV, and ff_hot is the highest at 7.57 mV. With the 30 samples that the row asks for, the offset is met at every crossing.
 
-Array leakage misses the 2 uA stretch limit at 125 C. The row sets that limit at ff, 1.98 V and 85 C, where the same bench gives 0.96 uA. At ff and 125 C it is 3.07 uA at 1.62 V and 4.04 uA at 1.98 V, while ss at 1.62 V and 125 C gives only 0.128 uA. The 24-fold step from ss to ff at the same supply and temperature, and the 4.2-fold step from 85 to 125 C at 1.98 V, point to subthreshold conduction in the array's off devices. Nothing in the circuit was changed for this. Whether a row at 125 C is added or the case is listed is left open.
+Array leakage misses the 2 uA stretch limit at 125 C. The row sets that limit at ff, 1.98 V and 85 C, where the same bench gives 0.96 uA. At ff and 125 C it is 3.07 uA at 1.62 V and 4.04 uA at 1.98 V, while ss at 1.62 V and 125 C gives only 0.128 uA. The 24-fold step from ss to ff at the same supply and temperature, and the 4.2-fold step from 85 to 125 C at 1.98 V, point to subthreshold conduction in the array's off devices. Nothing in the circuit was changed for this, because a cell with less leakage would mean longer or high-threshold devices and a new layout for a stretch figure. The case is listed in signoff/pending (crossing_leakage_hot).
 
-The res and cap settings change nothing in these benches. The design and the kit cells that it uses hold only nfet_01v8, pfet_01v8 and pfet_01v8_hvt devices and ideal capacitors, with no kit resistor or capacitor. In the decks the setting only swaps the included parameter files (parameters_res_*, parameters_cap_* and rescap/res_*__cap_*), whose parameters reach the resistor, capacitor, bipolar and high-voltage device models alone. The passives runs repeated at the locked ss_hot and ff_cold, which differ only in res and cap, gave the same figures to the last digit of spec/values.csv. Note that the extracted core will carry its wiring as plain capacitors of fixed value, so the cap setting will not reach those either.
+The res and cap settings change nothing in these benches. The design and the kit cells that it uses hold only nfet_01v8, pfet_01v8 and pfet_01v8_hvt devices and ideal capacitors, with no kit resistor or capacitor. In the decks the setting only swaps the included parameter files (parameters_res_*, parameters_cap_* and rescap/res_*__cap_*), whose parameters reach the resistor, capacitor, bipolar and high-voltage device models alone. The passives runs repeated at the locked ss_hot and ff_cold, which differ only in res and cap, gave the same figures to the last digit of spec/values.csv. The extracted core carries its wiring as plain capacitors of fixed value, so the cap setting does not reach those either (read bench, below).
 
 ## Cross-checks
 
@@ -73,6 +73,17 @@ The res and cap settings change nothing in these benches. The design and the kit
 
 The hold row holds every process at 125 C only, so the cold end of retention was run here for the three processes that the crossings leave out. The sf process at -40 C gives 299.6 mV there, close to the locked row's worst case (284 mV from 30 samples at fs and 125 C in the README's sign-off run) and three times the limit.
 
-## Read bench
+## Read bench and offset on the extracted core
 
-The read bench is run later on the extracted core. It is the only bench short of the BIST that covers control, row_decoder, sense_timer and write_driver, so those blocks have no crossing figures yet.
+Once the core was drawn and read access at ss_hot was reworked (notes/read_access.md), the read bench was run at the four crossings with the core's C-only extraction, and the offset bench again with 30 samples because the output latch it drives had changed. Both runs were made on 2026-12-25 with benches/crossings/crossings.toml, which now gives sram_core its layout as signoff/batram.toml does.
+
+| Crossing | Readback errors | Access (ns) | Split (mV) | Gap (ps) | Kickback (mV) | Energy (pJ) | Offset sigma, 30 samples (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 1.364 | 1367 | 251 | 508 | 4.51 | 6.33 |
+| ff_hot | 0 | 1.019 | 1249 | 170 | 591 | 5.04 | 7.57 |
+| ss_hot_rc_low | 0 | 1.361 | 1121 | 251 | 559 | 4.79 | 7.47 |
+| ff_cold_rc_high | 0 | 0.671 | 1670 | 109 | 734 | 6.69 | 7.22 |
+
+Commands: `signoff sim benches/crossings/crossings.toml read --corner ss_cold,ff_hot,ss_hot_rc_low,ff_cold_rc_high -j 2 --out build/lead/xread` and `signoff sim benches/crossings/crossings.toml offset --corner ss_cold,ff_hot,ss_hot_rc_low,ff_cold_rc_high -j 2 --out build/lead/xoffset`.
+
+Every word reads back at every crossing and every figure is within its row. Slow and cold is the slowest read, 3 ps behind ss_hot, so ss_hot still stands for the slow end. The passives cases give exactly the figures of ss_hot and ff_cold, because the extraction writes the wiring as fixed capacitors that the kit's cap corner does not reach.
