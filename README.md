@@ -8,9 +8,16 @@ store of a microcontroller. It runs from one supply of 1.62 to 1.98 V over
 driver, StrongARM sense amplifier and output latch. A march self-test (BIST)
 in SystemVerilog writes and reads back an address pattern and its complement.
 
-The sense-enable timer tracks the bitcell: its falling edges discharge through
-series NMOS pairs sized like the cell's access and pull-down devices, so SAE
-follows the cell read current over process, supply and temperature.
+The sense-enable timer tracks the bitcell: its falling edge discharges through
+a series NMOS pair sized like the cell's access and pull-down devices, so SAE
+follows the cell read current over process, supply and temperature. The
+pull-down-sized device takes the read flag on its gate, so the timer fires on
+reads only.
+
+The bitcell array with its precharge and equalize row (sram_core) is drawn by
+one gdstk script under the kit's ordinary logic rules, and every macro bench
+simulates its extraction. The rest of the macro is simulated as transistor
+schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -28,75 +35,96 @@ follows the cell read current over process, supply and temperature.
                 +-------^-------+                    | output_latch  x16  |---> Q, QB[15:0]
                         | tmr                        +--------------------+
                 +-------+-------+
-                |  sense_timer  |<--- wl_far
+                |  sense_timer  |<--- wl_far, rd
                 +---------------+
 ```
 
 ## Results
 
-All figures below come from the transistor schematic with estimated wire
-loads. No layout has been drawn or extracted yet.
+Figures from the CI run of 2026-12-25 on a fresh clone (`signoff run
+signoff/batram.toml`, verdict SIGNOFF OPEN, and `signoff run
+signoff/core.toml`, verdict SIGNOFF PASS). "Extracted core" means the drawn core's
+C-only extraction with the rest of the macro on its schematic (signoff's
+table says "on the schematic" for such rows, because the other blocks are). The bitcell
+margins with 200 samples are from one `make bitcell200` run outside CI on the
+same cell, which has not changed since.
 
-Figures from `signoff run signoff/batram.toml` of 2026-12-25 in this
-repository (verdict SIGNOFF OPEN), on the schematic. The CI run on a fresh clone
-below gave the same figures. The bitcell margins with 200 samples are from one `make bitcell200`
-run outside CI on the same cell, also on the schematic.
+| Figure | Condition | Limit | Result | From | Status |
+|---|---|---|---|---|---|
+| BIST bit errors, whole macro | tt | 0 | 0 | extracted core | met |
+| BIST bit errors, whole macro | every corner | 0 | 0 at all five | extracted core | met |
+| Read access, CLK to Q and QB | ss_hot (1.62 V, 125 C) | at most 4.0 ns | 1.36 ns | extracted core | met |
+| Read energy per access | tt (1.8 V, 27 C) | at most 8 pJ | 5.77 pJ | extracted core | met |
+| Bitline split at SAE, lowest column | every corner | at least 40 mV | 1121 mV (ss_hot) | extracted core | met |
+| Sense-amplifier offset sigma, 30 samples | every corner | at most 10 mV | 7.92 mV (fastn_hot) | schematic | met |
+| Sense margin, split less 6 sigma | every corner | at least 40 mV | 1073.5 mV | extracted split, schematic offset | met |
+| Read SNM, mean less 4 sigma, 50 samples | fastn_hot | at least 80 mV | 215 mV (263 mean, 12.1 sigma) | schematic | met |
+| Write trip on BL, mean less 4 sigma, 50 samples | ss, 1.62 V, -40 C | at least 250 mV | 452 mV (565 mean, 28.4 sigma) | schematic | met |
+| Hold SNM, mean less 4 sigma, 30 samples | 1.0 V, 125 C, worst corner | at least 100 mV | 284 mV (slown_cold) | schematic | met |
+| Read SNM, write trip, hold SNM with 200 samples | as above | as above | 210, 457 and 284 mV | schematic | met (`make bitcell200`) |
+| Array leakage (stretch) | ff, 1.98 V, 85 C | at most 2 uA | 0.96 uA | extracted core | met |
+| BIST at 1.5 V (stretch) | ss_hot | 0 | 0 | extracted core | met |
+| Core area (stretch) | | | 1955 um2 | layout | reported |
+| Readback with inputs moving near both CLK edges | every corner | 0 errors | 0 | extracted core | met (project row) |
+| Gap between word line and precharge | every corner | at least 50 ps | 108.6 ps (ff_cold) | extracted core | met (project row) |
+| Word line to a 100 mV split, core alone | every corner | at most 0.1 ns | 0.065 ns (slown_cold) | extracted core | met (project row, signoff/core.toml) |
+| Model agreement, BIST logic bench, reset test and flow | | | | | not built yet, in signoff/pending |
 
-| Figure | Condition | Limit | Result | Status |
-|---|---|---|---|---|
-| BIST bit errors, whole macro | tt | 0 | 0 | met |
-| BIST bit errors, whole macro | every corner | 0 | 0 at all five | met |
-| Read access, CLK to Q and QB | ss_hot (1.62 V, 125 C) | at most 4.0 ns | 1.67 ns | met on the schematic; the row asks for the extracted core |
-| Read energy per access | tt (1.8 V, 27 C) | at most 8 pJ | 5.37 pJ | met |
-| Bitline split at SAE, lowest column | every corner | at least 40 mV | 1449 mV (ss_hot) | met on the schematic |
-| Sense-amplifier offset sigma, 30 samples | every corner | at most 10 mV | 7.94 mV (fastn_hot) | met |
-| Sense margin, split less 6 sigma | every corner | at least 40 mV | 1402 mV | met on the schematic |
-| Read SNM, mean less 4 sigma, 50 samples | fastn_hot | at least 80 mV | 215 mV (263 mean, 12.1 sigma) | met |
-| Write trip on BL, mean less 4 sigma, 50 samples | ss, 1.62 V, -40 C | at least 250 mV | 452 mV (565 mean, 28.4 sigma) | met |
-| Hold SNM, mean less 4 sigma, 30 samples | 1.0 V, 125 C, worst corner | at least 100 mV | 284 mV (slown_cold) | met |
-| Read SNM, write trip, hold SNM with 200 samples | as above | as above | 210, 457 and 284 mV | met (`make bitcell200`) |
-| Array leakage (stretch) | ff, 1.98 V, 85 C | at most 2 uA | 0.96 uA | met |
-| BIST at 1.5 V (stretch) | ss_hot | 0 | 0 | met |
-| Readback with inputs moving near both CLK edges | every corner | 0 errors | 0 | met (project row) |
-| Gap between word line and precharge | every corner | at least 50 ps | 99.6 ps (ff_cold) | met (project row) |
-| Model agreement, BIST logic bench, reset test and flow | | | | not built yet, in signoff/pending |
-| Core layout, area, DRC, LVS, extraction | | | | not drawn yet, in signoff/pending |
+The core passes DRC in KLayout (the kit's sky130A_mr.drc) and in Magic's full
+rules with no marker, and LVS in netgen matches all 1,584 devices and 51
+ports. Its cell is 6.00 by 0.91 um (5.46 um2), and the core 100.4 by 19.5 um
+with two tap rows and the precharge row (doc/notes/layout.md).
 
-Both planted circuit faults are caught in that run: a write driver that pulls
-down the wrong bitline (read_energy at tt gives no figure) and sense amplifiers
-clocked by CLK instead of SAE (read_access at ss_hot gives no figure).
+![sram_core layout](doc/sram_core.png)
+
+Read access at ss_hot on the extracted core was 1.78 ns with the first cut's
+control, timer and output latch, and is 1.36 ns after the sense timing was
+reworked, against a goal of 1.4 ns (doc/notes/read_access.md). Slow and cold
+(ss, 1.62 V, -40 C), run outside CI, is 3 ps slower still (doc/crossings.md).
+
+The planted faults are all caught in that run: a write driver that pulls down
+the wrong bitline (read_energy at tt gives no figure), sense amplifiers
+clocked by CLK instead of SAE (read_access at ss_hot gives no figure), and a
+bitline contact left out of the core's layout (lvs fails).
 
 ## Using it
 
-Two commands do all the set-up and the main work, from the project's root:
+These commands do all the set-up and the main work, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make bist` | builds the BIST for d_cosim and runs the BIST on the whole transistor macro at tt |
+| `make bist` | builds the BIST for d_cosim and runs the BIST on the whole macro at tt |
+| `make layout` | installs gdstk in build/venv and draws build/layout/sram_core.gds |
 | `make test` | installs pytest in build/venv and runs the tests of the Python extractors |
+| `make all` | builds the BIST library and the core's GDS |
+| `make layout-png` | renders doc/sram_core.png from the GDS with KLayout's Python module |
 
 The project needs these tools on the machine: the SKY130 PDK under
 `$PDK_ROOT` (sky130A), ngspice 45 with XSPICE and d_cosim, Verilator, GNU
-make, Python 3.11 and `signoff`, the sign-off command. `signoff run
-signoff/batram.toml` is the project's sign-off. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list of open items in `signoff/pending`.
+make, Python 3.11 with gdstk from PyPI, KLayout's Python module in
+`$PYTHON_EXE`, and `signoff`, the sign-off command, which runs KLayout, Magic
+and netgen for the drawn core. `signoff run signoff/batram.toml` (the macro)
+and `signoff run signoff/core.toml` (the drawn core) are the project's
+sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the list of open items in
+`signoff/pending`.
 
 CI (`.ci/run`) checks the generated netlists against their scripts, builds
-the BIST library, runs the tests, runs `signoff run` on every configuration in
-signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
-A whole CI run on a fresh clone with an empty HOME took 23 min 20 s of wall
-time on 8 cores (2026-12-25, SIGNOFF OPEN), most of it six BIST runs of about
-11 minutes each.
+the BIST library and the core's GDS, runs the tests, runs `signoff run` on
+every configuration in signoff/ and prints signoff/pending. It fails on
+SIGNOFF FAIL or ERROR. A whole CI run on a fresh clone with an empty HOME took
+32 min 21 s of wall time on 8 cores (2026-12-25), most of it six BIST runs
+of about 11 minutes each, against the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; sram_core.spice and batram.spice are typed out by scripts/gen_core.py and scripts/gen_batram.py |
-| benches/ | ngspice testbenches; read.vec, read_schedule.inc, array_start.inc and core_start.inc are typed out by the scripts beside them |
+| benches/ | ngspice testbenches; read.vec, read_schedule.inc, array_start.inc and core_start.inc are typed out by the scripts beside them; crossings/ holds the configuration of the crossing runs made outside CI |
 | rtl/ | the BIST and its d_cosim wrapper |
 | scripts/ | netlist generators and the butterfly and write-trip extractors |
+| layout/ | the core's gdstk script and the script that renders its picture |
 | tests/ | pytest tests of the extractors, their cases, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the datasheet, the design review and notes on design failures |
+| signoff/ | the sign-off configurations of the macro and the core, the locked limits and the open items |
+| doc/ | the datasheet, the design review, the corner crossings and notes on design failures |
