@@ -63,6 +63,7 @@ same cell, which has not changed since.
 | Hold SNM, mean less 4 sigma, 30 samples | 1.0 V, 125 C, worst corner | at least 100 mV | 284 mV (slown_cold) | schematic | met |
 | Read SNM, write trip, hold SNM with 200 samples | as above | as above | 210, 457 and 284 mV | schematic | met (`make bitcell200`) |
 | Array leakage (stretch) | ff, 1.98 V, 85 C | at most 2 uA | 0.96 uA | extracted core | met |
+| Array leakage at 125 C (crossing, outside CI) | ff, 1.62 V and 1.98 V, 125 C | 2 uA at 85 C only | 3.07 and 4.04 uA | schematic core | over the stretch figure, in signoff/pending |
 | BIST at 1.5 V (stretch) | ss_hot | 0 | 0 | extracted core | met |
 | Core area (stretch) | | | 1955 um2 | layout | reported |
 | Readback with inputs moving near both CLK edges | every corner | 0 errors | 0 | extracted core | met (project row) |
@@ -78,8 +79,10 @@ with two tap rows and the precharge row (doc/notes/layout.md).
 ![sram_core layout](doc/sram_core.png)
 
 Read access at ss_hot on the extracted core was 1.78 ns with the first cut's
-control, timer and output latch, and is 1.36 ns after the sense timing was
-reworked, against a goal of 1.4 ns (doc/notes/read_access.md). Slow and cold
+control, timer and output latch (`signoff sim signoff/batram.toml read
+--corner ss_hot`, before the change), and is 1.36 ns in the CI run after the
+sense timing was reworked, against a goal of 1.4 ns
+(doc/notes/read_access.md). Slow and cold
 (ss, 1.62 V, -40 C), run outside CI, is 3 ps slower still (doc/crossings.md).
 
 The planted faults are all caught in that run: a write driver that pulls down
