@@ -61,9 +61,10 @@ SAE and the CLK fall.
 | fastn_hot | sf, 1.62 V, 125 C | 1.162 | 0.535 | 0.763 | 1291 | 592 | 4.63 | 200 |
 | slown_cold | fs, 1.62 V, -40 C | 1.124 | 0.515 | 0.751 | 1238 | 508 | 4.61 | 210 |
 
-The limits are 4.0 ns of access at ss_hot and 8 pJ at tt. The bitline falls
-far below the 40 mV that the sense margin needs before SAE at every corner
-(doc/notes/macro.md).
+The limits are 4.0 ns of access at ss_hot and 8 pJ at tt. The split at SAE is
+more than 1.1 V at every corner, far above the 40 mV that the sense margin
+needs (doc/notes/macro.md). CLK to word line runs to the far-end dummy word
+line at 50%, and CLK to SAE to SAE at 50%.
 
 Inputs have a setup of 0.5 ns and a hold of 0.3 ns to the CLK rise. The read
 bench moves A, D and WRITE at those times and 0, 0.35 and 0.7 ns after the
