@@ -15,3 +15,7 @@ The plan sized the sense timer for a 30 fF bitline that falls 110 mV in about 50
 ## Fault that was not caught
 
 A first candidate for the read_access fault took the latch enable from the precharge gate line instead of the CLK input stage, so the input latches close about 0.2 ns later. The read bench at ss_hot still read every word back, because the new inputs that move 0.3 ns after the CLK rise reach the latch store later still. It was dropped as a fault. The bench keeps that case, and the faults now used are the write driver on the wrong bitline and the sense amplifiers clocked by CLK.
+
+## Start-up values lost on the extracted core
+
+The `.ic` lines named each storage node as on the schematic (`xdut.xcore.xr0c0.q`). Once the core was drawn, the macro decks simulated its flat extraction, where that node is `xdut.xcore.xr0c0_q`, and ngspice ignored all 256 lines with a warning, which voids the run under signoff. The reads still came out right, because every timed row is written before it is read, so only the void runs showed it. benches/array_start.py now types out the extraction's names. A `--schematic` run of a macro bench therefore fails on the same warning.
