@@ -4,9 +4,10 @@ VENV := $(BUILD)/venv
 CONFIG := signoff/batram.toml
 
 GENERATED := cells/sram_core.spice cells/batram.spice benches/read.vec \
-	benches/read_schedule.inc benches/array_start.inc benches/core_start.inc
+	benches/read_schedule.inc benches/array_start.inc benches/core_start.inc \
+	benches/retention/retention.vec benches/retention/retention_schedule.inc
 
-.PHONY: all netlists check-generated test bist bitcell200 clean
+.PHONY: all netlists check-generated test bist bitcell200 retention clean
 
 all: $(BUILD)/rtl/bist_cosim.so layout
 
@@ -16,6 +17,7 @@ netlists:
 	$(PYTHON) scripts/gen_batram.py cells/batram.spice
 	$(PYTHON) benches/read_stimulus.py benches
 	$(PYTHON) benches/array_start.py benches
+	$(PYTHON) benches/retention/stimulus.py benches/retention
 
 # The committed copies must equal what the scripts type out now.
 check-generated:
@@ -25,6 +27,7 @@ check-generated:
 	$(PYTHON) scripts/gen_batram.py $(BUILD)/generated/batram.spice
 	$(PYTHON) benches/read_stimulus.py $(BUILD)/generated
 	$(PYTHON) benches/array_start.py $(BUILD)/generated
+	$(PYTHON) benches/retention/stimulus.py $(BUILD)/generated
 	for file in $(GENERATED); do \
 		cmp $$file $(BUILD)/generated/$$(basename $$file) || exit 1; \
 	done
@@ -70,6 +73,12 @@ bist: $(BUILD)/rtl/bist_cosim.so
 bitcell200:
 	signoff sim $(CONFIG) read_snm write_trip hold_snm -j 2 --samples 200 \
 		--out $(BUILD)/signoff/bitcell200
+
+# Data retention at 1.0 V with CLK held low, run outside CI. Words are
+# written at 1.62 V at both corners.
+retention:
+	signoff sim benches/retention/retention.toml retention --corner ss_hot,ff_cold \
+		--at vdd=1.62 -j 2 --out $(BUILD)/retention
 
 clean:
 	rm -rf $(BUILD)

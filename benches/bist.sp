@@ -126,7 +126,7 @@ aresult [done_d errors9_d errors8_d errors7_d errors6_d errors5_d errors4_d erro
 .control
 save done errors0 errors1 errors2 errors3 errors4 errors5 errors6 errors7 errors8 errors9
 option klu
-tran 100p 660n 0 0.5n
+tran 100p 670n 0 0.5n
 let last = length(done) - 1
 let half = supply / 2
 

@@ -137,6 +137,11 @@ cqb15 qb15 0 5f
 .control
 option klu
 tran 20p $&stop_time 0 0.5n
+
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata read_wave.txt v(clk) v(xdut.wl_far) v(xdut.sae) v(xdut.pre_n) v(xdut.bl0) v(xdut.blb0) v(q0) v(qb0)
 let half = supply / 2
 let high = 0.9 * supply
 let low = 0.1 * supply

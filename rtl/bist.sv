@@ -25,8 +25,10 @@ module bist (
   logic [6:0]  compares;
 
   // MARCH DECODE
+  // The low nibble is fixed so that no word's complement is another word's
+  // pattern, and a write that also lands on the complement address shows.
   function automatic logic [15:0] pattern(input logic [3:0] address);
-    return {address, ~address, address, ~address};
+    return {address, ~address, address, 4'b0101};
   endfunction
 
   logic [4:0]  sweep;
@@ -80,47 +82,56 @@ module bist (
   // Both bridge copies must equal the expected level, so a mid-rail output fails.
   logic [15:0] q_wrong;
   logic [15:0] qb_wrong;
-  logic [5:0]  wrong_bits;
 
   assign q_wrong  = (q_hi ^ expected) | (q_lo ^ expected);
   assign qb_wrong = (qb_hi ^ ~expected) | (qb_lo ^ ~expected);
 
-  always_comb begin
-    wrong_bits = '0;
-    for (int i = 0; i < 16; i++)
-      wrong_bits = wrong_bits + 6'(q_wrong[i]) + 6'(qb_wrong[i]);
-  end
-
   // ERROR COUNT
-  // At the end every compare that was due and not made counts as 32 wrong bits.
+  // Q settles late in the cycle, so the wrong bits are registered at the
+  // compare rise and counted at the next one, and done rises with the last
+  // count. At the end every compare that was due and not made counts as 32
+  // wrong bits.
   logic        finish;
-  logic [6:0]  compares_made;
+  logic        finish_seen;    // finish, taken at a rise
+  logic [31:0] wrong;          // wrong Q and QB bits of the last compare
   logic [6:0]  shortfall;
   logic [11:0] error_sum;
 
-  assign finish        = (step == Operations) && !launched;
-  assign compares_made = compares + 7'(pending);
-  assign shortfall     = (finish && compares_made < ExpectedCompares)
-                         ? ExpectedCompares - compares_made : '0;
-  assign error_sum     = 12'(bit_errors) + (pending ? 12'(wrong_bits) : '0)
-                         + {shortfall, 5'b0};
+  function automatic logic [5:0] count_ones(input logic [31:0] bits);
+    logic [5:0] sums [32];
+    for (int i = 0; i < 32; i++)
+      sums[i] = 6'(bits[i]);
+    for (int width = 16; width > 0; width = width / 2)
+      for (int i = 0; i < width; i++)
+        sums[i] = sums[2 * i] + sums[2 * i + 1];
+    return sums[0];
+  endfunction
+
+  assign finish    = (step == Operations) && !launched;
+  assign shortfall = (finish_seen && compares < ExpectedCompares)
+                     ? ExpectedCompares - compares : '0;
+  assign error_sum = 12'(bit_errors) + 12'(count_ones(wrong)) + {shortfall, 5'b0};
 
   // COMPARE ON CLK RISE
   // A read captured at one rise is compared at the next, and a write's cycle
   // checks that Q still holds the last word read.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pending    <= 1'b0;
-      read_seen  <= 1'b0;
-      expected   <= '0;
-      compares   <= '0;
-      bit_errors <= '0;
-      done       <= 1'b0;
+      pending     <= 1'b0;
+      read_seen   <= 1'b0;
+      expected    <= '0;
+      compares    <= '0;
+      wrong       <= '0;
+      finish_seen <= 1'b0;
+      bit_errors  <= '0;
+      done        <= 1'b0;
     end else if (!done) begin
-      compares   <= compares_made;
-      bit_errors <= (error_sum > ErrorLimit) ? ErrorLimit[9:0] : error_sum[9:0];
-      pending    <= launched && (!write || read_seen);
-      done       <= finish;
+      pending     <= launched && (!write || read_seen);
+      compares    <= compares + 7'(pending);
+      wrong       <= pending ? {q_wrong, qb_wrong} : '0;
+      finish_seen <= finish;
+      bit_errors  <= (error_sum > ErrorLimit) ? ErrorLimit[9:0] : error_sum[9:0];
+      done        <= finish_seen;
       if (launched && !write) begin
         expected  <= ~d;
         read_seen <= 1'b1;

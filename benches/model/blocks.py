@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+
+from agreement import (BlockResultError, PLUSARGS, format_args,  # noqa: E402
+                       parse_figures, predicted_split_mv, require)
+
+ROWS = 16
+COLUMNS = 16
+WORST_ROW = 15                  # farthest from the precharge row and the column circuits
+READ_WORD = 0x5C3A              # mixed data, so both bitlines of a pair fall somewhere
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
+             "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16",
+             "sky130_fd_sc_hd__inv_1"]
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# The split is fitted between 10% and 30% of VDD, after the word line is
+# fully up and before the access device leaves saturation.
+SLEW_FROM = 0.1
+SLEW_TO = 0.3
+
+
+class SimulationError(Exception):
+    pass
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def bit(word, column):
+    return (word >> column) & 1
+
+
+# MACRO TEXT
+# The blocks are instantiated as the top level of cells/batram.spice does, so
+# every deck sees the same nets, wire loads and instance names.
+def macro_body():
+    text = (ROOT / "cells" / "batram.spice").read_text()
+    match = re.search(r"^\.subckt batram (.*?)$(.*?)^\.ends batram", text, re.M | re.S)
+    if not match:
+        raise SimulationError("cells/batram.spice has no subcircuit batram")
+    lines = [line for line in match.group(2).splitlines() if line.strip()]
+    return match.group(1).split(), lines
+
+
+def macro_subckt():
+    text = (ROOT / "cells" / "batram.spice").read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def instance(lines, name):
+    for line in lines:
+        if line.split()[0] == name:
+            return line
+    raise SimulationError(f"cells/batram.spice has no instance {name}")
+
+
+def rename(line, mapping):
+    words = line.split()
+    return " ".join([words[0]] + [mapping.get(word, word) for word in words[1:]])
+
+
+def wire_loads(lines, nets):
+    return [line for line in lines if line.split()[0].lower().startswith("c")
+            and line.split()[1] in nets]
+
+
+def kit_cells(folder):
+    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
+    text = library.read_text()
+    out = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SimulationError(f"{library} has no {cell}")
+        out.append(match.group(0))
+    (folder / "kit_cells.spice").write_text("\n\n".join(out) + "\n")
+
+
+def buffers(nets, level):
+    source = "high_src" if level else "low_src"
+    return [f"xbuf_{net} {source} vss vss vdd vdd {net} sky130_fd_sc_hd__buf_2" for net in nets]
+
+
+def cell_start(prefix, word_of_row):
+    lines = []
+    for row in range(ROWS):
+        word = word_of_row(row)
+        nodes = []
+        for column in range(COLUMNS):
+            high = bit(word, column)
+            nodes.append(f"v({prefix}xr{row}c{column}_q)={supply() if high else 0}")
+            nodes.append(f"v({prefix}xr{row}c{column}_qb)={0 if high else supply()}")
+        lines.append(".ic " + " ".join(nodes))
+    return lines
+
+
+def latch_start(prefix, word):
+    # The latch starts holding the complement, so every Q and QB moves.
+    # rst_node low holds Q high, set_node low holds Q low.
+    lines = []
+    for column in range(COLUMNS):
+        low, high = ("rst_node", "set_node") if bit(word, column) == 0 else ("set_node", "rst_node")
+        lines.append(f".ic v({prefix}xout{column}.{low})=0 v({prefix}xout{column}.{high})={supply()}")
+    return lines
+
+
+# RUNS
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"environment has no {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    # The start-up file keeps every run on one thread and lets the kit's
+    # models parse as the sign-off runs do.
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    kit_cells(folder)
+    return folder
+
+
+def fill(template, fields):
+    text = (HERE / template).read_text()
+    for name, value in fields.items():
+        if isinstance(value, list):
+            value = "\n".join(value)
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def simulate(folder, name, deck, figures):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()}; see {folder / name}.log")
+    try:
+        return require(parse_figures(result.stdout, name), figures, name)
+    except BlockResultError as error:
+        raise SimulationError(f"{error}; see {folder / name}.log") from None
+
+
+def common(folder):
+    return {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"]}
+
+
+# CLK TO WORD LINE
+# Everything of the macro but the output latches, so le, le_n, wen, sae,
+# pre_n and the word lines carry their own loads.
+def clock_to_word_line(folder):
+    _, lines = macro_body()
+    macro = [line for line in lines if not line.split()[0].startswith("xout")]
+    inputs = buffers([f"a{n}" for n in range(4)], 1)
+    inputs += buffers(["write"] + [f"d{column}" for column in range(COLUMNS)], 0)
+    start = cell_start("xcore.", lambda row: READ_WORD if row == WORST_ROW else 0)
+    deck = fill("clock_to_word_line.sp", {**common(folder), "INPUTS": inputs,
+                                          "MACRO": macro, "START": start})
+    return simulate(folder, "clock_to_word_line", deck, ["clk_to_wl_ns"])
+
+
+# WORD LINE TO SAE
+# Control, timer and decoder, with the decoder's enable fed by a kit buffer.
+# The sense amplifiers load SAE with one input high and one low, as at SAE.
+def word_line_to_sae(folder):
+    _, lines = macro_body()
+    macro = [instance(lines, "xcontrol"), instance(lines, "xtimer"),
+             rename(instance(lines, "xdecoder"), {"wlen": "wlen_feed"})]
+    for column in range(COLUMNS):
+        macro.append(rename(instance(lines, f"xsense{column}"),
+                            {f"bl{column}": "vdd", f"blb{column}": "vss"}))
+    macro += wire_loads(lines, {"sae", "wlen", "le", "le_n", "wen"})
+    inputs = buffers([f"a{n}" for n in range(4)], 1) + buffers(["write"], 0)
+    deck = fill("word_line_to_sae.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro})
+    return simulate(folder, "word_line_to_sae", deck, ["wl_to_sae_ns", "sae_rise_ps"])
+
+
+# BITLINE SLEW
+# The extracted core with the write driver and sense amplifier of column 0.
+# Only the worst row's word line rises; its cell in column 0 holds 0, so BL falls.
+def bitline_slew(folder):
+    _, lines = macro_body()
+    word_lines = {f"wl{row}": "vss" for row in range(ROWS) if row != WORST_ROW}
+    macro = [rename(instance(lines, "xcore"), word_lines),
+             instance(lines, "xwrite0"), instance(lines, "xsense0")]
+    inputs = buffers(["le", "wen", "sae", "d0"], 0) + buffers(["le_n"], 1)
+    start = cell_start("xcore.", lambda row: 0)
+    deck = fill("bitline_slew.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
+                                    "START": start, "WORD_LINE": f"wl{WORST_ROW}",
+                                    "FALLING": "bl0", "HOLDING": "blb0",
+                                    "FROM": SLEW_FROM, "TO": SLEW_TO})
+    return simulate(folder, "bitline_slew", deck, ["bitline_slew_mv_per_ns"])
+
+
+# SAE TO Q
+# The core with its precharge off and every column circuit, each pair started
+# at the split that the model predicts. Q and QB drive one inv_1 and 5 fF.
+def sae_to_q(folder, split_mv):
+    _, lines = macro_body()
+    macro = [rename(instance(lines, "xcore"), {f"wl{row}": "vss" for row in range(ROWS)})]
+    for column in range(COLUMNS):
+        for name in ["xwrite", "xsense", "xout"]:
+            macro.append(instance(lines, f"{name}{column}"))
+    macro += wire_loads(lines, {"sae", "le", "le_n", "wen"})
+    inputs = buffers(["le", "wen"] + [f"d{column}" for column in range(COLUMNS)], 0)
+    inputs += buffers(["le_n"], 1)
+    loads, saves, measures = [], [], []
+    split = split_mv / 1000
+    start = cell_start("xcore.", lambda row: 0) + latch_start("", READ_WORD)
+    for column in range(COLUMNS):
+        for pin in ["q", "qb"]:
+            loads.append(f"xload_{pin}{column} {pin}{column} vss vss vdd vdd "
+                         f"load_{pin}{column} sky130_fd_sc_hd__inv_1")
+            loads.append(f"cwire_{pin}{column} {pin}{column} vss 5f")
+            saves.append(f"v({pin}{column})")
+        # Reading 1 takes BLB down, reading 0 takes BL down.
+        falling = f"blb{column}" if bit(READ_WORD, column) else f"bl{column}"
+        holding = f"bl{column}" if bit(READ_WORD, column) else f"blb{column}"
+        start.append(f".ic v({falling})={supply() - split:.4f} v({holding})={supply()}")
+        for pin, level in [("q", bit(READ_WORD, column)), ("qb", 1 - bit(READ_WORD, column))]:
+            net = f"{pin}{column}"
+            measures += [
+                "let at = -1",
+                f"meas tran at when v({net})=$&half cross=1 td=$&sae_at",
+                "if at > last",
+                "  let last = at",
+                "end",
+                "if at < 0",
+                "  let wrong = wrong + 1",
+                "end",
+                "let final = -1",
+                f"meas tran final find v({net}) at=1.95n",
+                f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
+                "  let wrong = wrong + 1",
+                "end",
+            ]
+    deck = fill("sae_to_q.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
+                                "LOADS": loads, "START": start, "SAVES": " ".join(saves),
+                                "MEASURES": measures, "SPLIT": f"{split:.4f}"})
+    return simulate(folder, "sae_to_q", deck, ["sae_to_q_ns", "sae_feed_rise_ps"])
+
+
+# OFFSET SIGMA
+# Pelgrom estimate over the input pair and the latch NMOS pair of the
+# sense amplifier, with the kit's own threshold-matching coefficient and its
+# width and length factor. The latch pair refers to the input about one to
+# one, because the input pair leaves saturation while the latch regenerates.
+def kit_files():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    files = {}
+    for name in ["models_global.spice", "models_fet.spice"]:
+        match = re.search(rf"^\.include\s+\"?(\S*/{name})\"?", header, re.M)
+        if not match:
+            raise SimulationError(f"{os.environ['SIGNOFF_HEADER']} includes no {name}")
+        files[name] = Path(match.group(1))
+    return files
+
+
+def matching_coefficient(models_global):
+    match = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([-\d.eE+]+)",
+                      models_global.read_text())
+    if not match:
+        raise SimulationError(f"{models_global}: no sw_mm_vth0_sky130_fd_pr__nfet_01v8")
+    return float(match.group(1))
+
+
+def size_factor(models_fet):
+    # delvto scales swx_vth by a factor of l and w; that factor is read from the
+    # kit and evaluated here with swx_vth set to 1.
+    text = models_fet.read_text()
+    block = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?^\.ends", text, re.M | re.S)
+    if not block:
+        raise SimulationError(f"{models_fet}: no subcircuit sky130_fd_pr__nfet_01v8")
+    match = re.search(r"delvto\s*=\s*\{swx_vth\*([^}]*)\}", block.group(0))
+    if not match:
+        raise SimulationError(f"{models_fet}: the delvto of sky130_fd_pr__nfet_01v8 has an unknown form")
+    expression = match.group(1)
+    if not re.fullmatch(r"[\d.()*/+\-wl\s]+", expression):
+        raise SimulationError(f"{models_fet}: delvto factor '{expression}' has unknown terms")
+    return lambda w, l: eval(expression, {"__builtins__": {}}, {"w": w, "l": l})
+
+
+def sense_amp_pairs(netlist):
+    text = Path(netlist).read_text()
+    block = re.search(r"^\.subckt\s+sense_amp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise SimulationError(f"{netlist}: no subcircuit sense_amp")
+    ports = block.group(1).split()
+    inputs, latch = [], []
+    for line in block.group(2).splitlines():
+        words = line.split()
+        if len(words) < 6 or "nfet_01v8" not in words[5]:
+            continue
+        sizes = dict(re.findall(r"\b([wl])\s*=\s*([\d.eE+-]+)", line))
+        device = (words[0], float(sizes["w"]), float(sizes["l"]))
+        if words[2] in ports[0:2]:
+            inputs.append(device)
+        elif words[2] in ports[3:5]:
+            latch.append(device)
+    for name, pair in [("input", inputs), ("latch", latch)]:
+        if len(pair) != 2 or pair[0][1:] != pair[1][1:]:
+            raise SimulationError(f"{netlist}: sense_amp {name} pair is not two matched NMOS: {pair}")
+    return inputs, latch
+
+
+def offset_sigma():
+    files = kit_files()
+    coefficient = matching_coefficient(files["models_global.spice"])
+    factor = size_factor(files["models_fet.spice"])
+    inputs, latch = sense_amp_pairs(os.environ["SIGNOFF_NETLIST"])
+    variance = 0.0
+    for _, w, l in inputs + latch:
+        device = coefficient / math.sqrt(w * l) * factor(w, l)
+        variance += device ** 2
+    return {"offset_sigma_mv": math.sqrt(variance) * 1e3}
+
+
+# ALL BLOCKS
+def run_blocks():
+    folder = environment()
+    figures = {}
+    figures.update(clock_to_word_line(folder))
+    figures.update(word_line_to_sae(folder))
+    figures.update(bitline_slew(folder))
+    split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["wl_to_sae_ns"])
+    figures.update(sae_to_q(folder, split))
+    figures.update(offset_sigma())
+    (folder / "model.args").write_text(format_args(figures))
+    return figures
+
+
+def main():
+    try:
+        figures = run_blocks()
+    except (SimulationError, BlockResultError) as error:
+        print(f"block runs failed: {error}", file=sys.stderr)
+        return 1
+    for name in PLUSARGS + ["sae_rise_ps", "sae_feed_rise_ps"]:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

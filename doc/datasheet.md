@@ -133,6 +133,24 @@ At 125 C the fast process leaks more than the stretch limit: 3.07 uA at
 outside CI). The specification sets the limit at 85 C only, and the case is
 listed in signoff/pending.
 
+## Data retention
+
+Retention bench (`benches/retention/retention.sp`, `make retention`, run
+outside CI on the extracted core). Every word is written with its own
+pattern at 1.62 V. CLK is then held low and every input is taken low, VDD
+falls to 1.0 V in 20 ns, stays there for 100 ns and rises again in 20 ns,
+and every word is read back at 1.62 V. The bench cells share the macro's
+supply, so no input rises above its rail.
+
+| Corner | Process, T | Lowest VDD | Far-end word line during the dip | Wrong Q and QB levels |
+|---|---|---|---|---|
+| ss_hot | ss, 125 C | 1.0 V | 8.4 uV | 0 of 512 |
+| ff_cold | ff, -40 C | 1.0 V | 23 nV | 0 of 512 |
+
+Run: `make retention` (`signoff sim benches/retention/retention.toml
+retention --corner ss_hot,ff_cold --at vdd=1.62`) on 2026-12-25. The hold
+SNM above gives the cell's own margin at 1.0 V.
+
 ## Not yet characterised
 
 - The real-number model and its agreement with the transistors.
