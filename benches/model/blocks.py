@@ -214,8 +214,9 @@ def bitline_slew(folder):
 
 # SAE TO Q
 # The core with its precharge off and every column circuit, each pair started
-# at the split that the model predicts. Q and QB drive one inv_1 and 5 fF.
-def sae_to_q(folder, split_mv):
+# at the split that the model predicts. SAE rises with the 10% to 90% time
+# that the word-line-to-SAE run measured. Q and QB drive one inv_1 and 5 fF.
+def sae_to_q(folder, split_mv, sae_rise_ps):
     _, lines = macro_body()
     macro = [rename(instance(lines, "xcore"), {f"wl{row}": "vss" for row in range(ROWS)})]
     for column in range(COLUMNS):
@@ -249,14 +250,15 @@ def sae_to_q(folder, split_mv):
                 "  let wrong = wrong + 1",
                 "end",
                 "let final = -1",
-                f"meas tran final find v({net}) at=1.95n",
+                f"meas tran final find v({net}) at=3.95n",
                 f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
                 "  let wrong = wrong + 1",
                 "end",
             ]
     deck = fill("sae_to_q.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
                                 "LOADS": loads, "START": start, "SAVES": " ".join(saves),
-                                "MEASURES": measures, "SPLIT": f"{split:.4f}"})
+                                "MEASURES": measures, "SPLIT": f"{split:.4f}",
+                                "SAE_RAMP": f"{sae_rise_ps / 0.8:.1f}p"})
     return simulate(folder, "sae_to_q", deck, ["sae_to_q_ns", "sae_feed_rise_ps"])
 
 
@@ -343,7 +345,7 @@ def run_blocks():
     figures.update(word_line_to_sae(folder))
     figures.update(bitline_slew(folder))
     split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["wl_to_sae_ns"])
-    figures.update(sae_to_q(folder, split))
+    figures.update(sae_to_q(folder, split, figures["sae_rise_ps"]))
     figures.update(offset_sigma())
     (folder / "model.args").write_text(format_args(figures))
     return figures

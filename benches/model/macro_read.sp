@@ -37,7 +37,7 @@ xdut clk write a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 set num_threads=1
 option klu
 save v(clk) v(xdut.wl_far) v(xdut.sae) @SAVES@
-tran 5p 4.5n 0 20p uic
+tran 5p 6.9n 0 20p uic
 let half = supply / 2
 let clk_at = -1
 let wl_at = -1

@@ -74,7 +74,7 @@ def transistor_read(folder):
                 "  let wrong = wrong + 1",
                 "end",
                 "let final = -1",
-                f"meas tran final find v({net}) at=4.45n",
+                f"meas tran final find v({net}) at=6.85n",
                 f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
                 "  let wrong = wrong + 1",
                 "end",

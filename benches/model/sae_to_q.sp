@@ -9,10 +9,10 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * SENSE ENABLE
-* SAE rises at 0.5 ns through a kit buffer of about the strength of the
-* macro's SAE driver, into the 16 amplifiers and the wire.
-vsae sae_src 0 pulse(0 {vdd} 0.45n 100p 100p 4.9n 10n)
-xsaebuf sae_src vss vss vdd vdd sae sky130_fd_sc_hd__clkbuf_16
+* SAE starts to rise at 0.45 ns as a ramp whose 10% to 90% time is the one
+* that the word-line-to-SAE run measured on the macro's own SAE driver, so a
+* slow SAE edge reaches the amplifiers here too.
+vsae sae 0 pulse(0 {vdd} 0.45n @SAE_RAMP@ 100p 4.9n 10n)
 
 * PRECHARGE OFF, WORD LINES LOW
 * The bitlines float from their start values, as they do at SAE.
@@ -36,7 +36,7 @@ vlow low_src 0 0
 set num_threads=1
 option klu
 save v(sae) @SAVES@
-tran 2p 2n 0 10p
+tran 2p 4n 0 10p
 let half = supply / 2
 let low = 0.1 * supply
 let high = 0.9 * supply

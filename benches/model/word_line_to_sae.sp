@@ -25,7 +25,7 @@ vlow low_src 0 0
 .control
 set num_threads=1
 save v(wl_far) v(sae)
-tran 2p 3n 0 10p
+tran 2p 6n 0 10p
 let half = supply / 2
 let low = 0.1 * supply
 let high = 0.9 * supply
