@@ -7,7 +7,7 @@ GENERATED := cells/sram_core.spice cells/batram.spice benches/read.vec \
 	benches/read_schedule.inc benches/array_start.inc benches/core_start.inc \
 	benches/retention/retention.vec benches/retention/retention_schedule.inc
 
-.PHONY: all netlists check-generated test bist bitcell200 retention clean
+.PHONY: all netlists check-generated test bist bitcell200 retention plots clean
 
 all: $(BUILD)/rtl/bist_cosim.so layout
 
@@ -79,6 +79,21 @@ bitcell200:
 retention:
 	signoff sim benches/retention/retention.toml retention --corner ss_hot,ff_cold \
 		--at vdd=1.62 -j 2 --out $(BUILD)/retention
+
+# DATASHEET PLOTS
+# Drawn from one finished run of signoff/batram.toml; RUN_LABEL names that run
+# on every plot, for example make plots RUN_LABEL="CI run of 2026-12-25".
+PLOT_VENV := $(BUILD)/plotvenv
+RUN := $(BUILD)/signoff/batram
+RUN_LABEL ?= $(error give RUN_LABEL, the name of the run in $(RUN))
+
+$(PLOT_VENV)/bin/python: requirements-plots.txt
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --no-cache-dir --quiet -r requirements-plots.txt
+	touch $@
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python scripts/plot_datasheet.py $(RUN) doc/plots "$(RUN_LABEL)"
 
 clean:
 	rm -rf $(BUILD)

@@ -214,16 +214,20 @@ def bitline_slew(folder):
 
 # SAE TO Q
 # The core with its precharge off and every column circuit, each pair started
-# at the split that the model predicts. SAE rises with the 10% to 90% time
-# that the word-line-to-SAE run measured. Q and QB drive one inv_1 and 5 fF.
-def sae_to_q(folder, split_mv, sae_rise_ps):
+# at the split that the model predicts. SAE comes from the macro's control and
+# sense timer, their other outputs left on nets of their own. Q and QB drive
+# one inv_1 and 5 fF.
+def sae_to_q(folder, split_mv):
     _, lines = macro_body()
     macro = [rename(instance(lines, "xcore"), {f"wl{row}": "vss" for row in range(ROWS)})]
+    macro.append(rename(instance(lines, "xcontrol"),
+                        {name: f"{name}_ctl" for name in ["le", "le_n", "pre_n", "wlen", "wen"]}))
+    macro.append(instance(lines, "xtimer"))
     for column in range(COLUMNS):
         for name in ["xwrite", "xsense", "xout"]:
             macro.append(instance(lines, f"{name}{column}"))
     macro += wire_loads(lines, {"sae", "le", "le_n", "wen"})
-    inputs = buffers(["le", "wen"] + [f"d{column}" for column in range(COLUMNS)], 0)
+    inputs = buffers(["le", "wen", "write"] + [f"d{column}" for column in range(COLUMNS)], 0)
     inputs += buffers(["le_n"], 1)
     loads, saves, measures = [], [], []
     split = split_mv / 1000
@@ -250,15 +254,14 @@ def sae_to_q(folder, split_mv, sae_rise_ps):
                 "  let wrong = wrong + 1",
                 "end",
                 "let final = -1",
-                f"meas tran final find v({net}) at=3.95n",
+                f"meas tran final find v({net}) at=4.95n",
                 f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
                 "  let wrong = wrong + 1",
                 "end",
             ]
     deck = fill("sae_to_q.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
                                 "LOADS": loads, "START": start, "SAVES": " ".join(saves),
-                                "MEASURES": measures, "SPLIT": f"{split:.4f}",
-                                "SAE_RAMP": f"{sae_rise_ps / 0.8:.1f}p"})
+                                "MEASURES": measures, "SPLIT": f"{split:.4f}"})
     return simulate(folder, "sae_to_q", deck, ["sae_to_q_ns", "sae_feed_rise_ps"])
 
 
@@ -345,7 +348,7 @@ def run_blocks():
     figures.update(word_line_to_sae(folder))
     figures.update(bitline_slew(folder))
     split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["wl_to_sae_ns"])
-    figures.update(sae_to_q(folder, split, figures["sae_rise_ps"]))
+    figures.update(sae_to_q(folder, split))
     figures.update(offset_sigma())
     (folder / "model.args").write_text(format_args(figures))
     return figures

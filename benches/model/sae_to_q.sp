@@ -9,10 +9,15 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * SENSE ENABLE
-* SAE starts to rise at 0.45 ns as a ramp whose 10% to 90% time is the one
-* that the word-line-to-SAE run measured on the macro's own SAE driver, so a
-* slow SAE edge reaches the amplifiers here too.
-vsae sae 0 pulse(0 {vdd} 0.45n @SAE_RAMP@ 100p 4.9n 10n)
+* SAE comes from the macro's own control and sense timer, so a slow SAE
+* driver reaches the amplifiers here as it does in the macro. CLK rises at
+* 0.5 ns and the far-end word line at 1.1 ns, both through kit buffers. The
+* control's latch, precharge and write-enable outputs go to nets of their
+* own, so the column circuits below keep the levels of a read at SAE.
+vclk clk_src 0 pulse(0 {vdd} 0.45n 100p 100p 4.9n 10n)
+xclkbuf clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+vwlfar wl_far_src 0 pulse(0 {vdd} 1.05n 100p 100p 4.9n 10n)
+xwlfarbuf wl_far_src vss vss vdd vdd wl_far sky130_fd_sc_hd__clkbuf_4
 
 * PRECHARGE OFF, WORD LINES LOW
 * The bitlines float from their start values, as they do at SAE.
@@ -36,7 +41,7 @@ vlow low_src 0 0
 set num_threads=1
 option klu
 save v(sae) @SAVES@
-tran 2p 4n 0 10p
+tran 2p 5n 0 10p
 let half = supply / 2
 let low = 0.1 * supply
 let high = 0.9 * supply

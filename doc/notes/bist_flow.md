@@ -45,23 +45,23 @@ Seven drivers have no parasitics in the SPEF. They are unused outputs of adder c
 
 ## Results
 
-Run build/flow/sim (`signoff sim signoff/batram.toml bist_flow --out build/flow/sim`) took 2.8 min, of which the flow took 167 s.
+Run build/flow/sim2 (`signoff sim signoff/batram.toml bist_flow --out build/flow/sim2`, 2026-12-25), on the RTL with the registered error count below. The flow took 115 s.
 
 | Figure | Value | Row | Status |
 |---|---|---|---|
 | route_violations | 0 | bist_routed | met |
-| slack_slow_ns | -4.112 | bist_slack_slow | missed |
-| slack_fast_ns | 0.153 | bist_slack_fast | met |
+| slack_slow_ns | 0.592 | bist_slack_slow | met |
+| slack_fast_ns | 0.160 | bist_slack_fast | met |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | -4.112 | 0.721 |
-| fast | 1.883 | 0.153 |
+| slow | 0.592 | 0.660 |
+| fast | 1.935 | 0.160 |
 
-The die is 114.5 um x 114.5 um with 916 cells, not counting fill and taps (53 registers, 308 repair buffers). A copy of the project run with an empty HOME gave the same figures.
+The die is 123.2 um x 123.2 um with 757 cells, not counting fill and taps.
 
-## Slow corner
+## Slow corner, first run
 
-The slow corner misses setup on the path from the Q inputs through the count of wrong bits and the error sum into bit_errors. After the 4 ns input delay the logic takes about 10 ns at ss_100C_1v60, so the path misses even with no input delay. The flow cannot repair that much, and the clock, the derate and the input budget stay as they are.
+The first run (build/flow/sim, 2026-12-25, on the first cut's RTL) missed setup at the slow corner by 4.112 ns, with 916 cells on a 114.5 um die. The path ran from the Q inputs through the count of wrong bits and the error sum into bit_errors. After the 4 ns input delay the logic took about 10 ns at ss_100C_1v60, so it would have missed even with no input delay, and the flow could not repair that much. The clock, the derate and the input budget stayed as they were.
 
-In a trial on a scratch copy of the RTL (build/flow/try/pipe, not in the repository), the 32 wrong bits were registered at the compare rise and counted at the next rise. The slow setup slack rose to -0.17 ns. The worst path then runs from the step counter, launched on the CLK fall, through finish and the shortfall term into bit_errors, which is a half-cycle path. Both changes belong to the RTL, and a staged count raises done one rise later.
+Fix, in rtl/bist.sv: the 32 wrong bits are registered at the compare rise and counted at the next rise by an adder tree, and finish is registered before it ends the count, which removes a half-cycle path from the step counter (launched on the CLK fall) into bit_errors. done rises one rise later than before, 66 rises after reset. The transistor BIST at tt on the new RTL (`signoff sim signoff/batram.toml bist --corner tt -j 2`, 2026-12-25) ended with bit_errors 0 at tt and at tt with 1.5 V.

@@ -10,7 +10,7 @@ The pattern is P(a) = {a, ~a, a, 4'b0101}. The low nibble of every complement is
 
 benches/bist_rtl/run.sh first calls benches/model/blocks.py, which makes its own block runs at the row's corner (tt) and writes the model's five plusargs to model.args. The script then compiles rtl/bist.sv, rtl/batram_model.sv and the testbench with `iverilog -g2012` and runs them with those plusargs. It exits non-zero if the block runs, the compile or the simulation fail, or if no `failures` line is printed.
 
-The testbench runs five cases side by side, each with its own BIST and model. CLK is 100 MHz with rises at 5 ns and every 10 ns after, and rst_n rises at 7.5 ns, between the first rise and fall, as in benches/bist.sp. Q and QB of the model feed both bridge inputs of the BIST (q_hi and q_lo, qb_hi and qb_lo). The verdict is taken 100 CLK rises after reset, which counts cycles rather than time. A clean march raises done 65 rises after reset.
+The testbench runs five cases side by side, each with its own BIST and model. CLK is 100 MHz with rises at 5 ns and every 10 ns after, and rst_n rises at 7.5 ns, between the first rise and fall, as in benches/bist.sp. Q and QB of the model feed both bridge inputs of the BIST (q_hi and q_lo, qb_hi and qb_lo). The verdict is taken 100 CLK rises after reset, which counts cycles rather than time. A clean march raises done 66 rises after reset: the wrong bits of each compare are registered at its rise and counted at the next (doc/notes/bist_flow.md).
 
 Every fault is put in by the testbench around the model, either on its pins or by a hierarchical write into its `memory` 1 ps after the CLK rise, where the next read finds it.
 
@@ -34,20 +34,24 @@ tests/faults/bist_ignores_qb.patch drops the QB compares from the error count, s
 
 ## Runs
 
+All on 2026-12-25, on the RTL with the registered error count.
+
 | Run | Command | Result |
 |---|---|---|
-| build/logic/bist_tt | `signoff sim signoff/batram.toml bist --corner tt` | bit_errors = 0 at tt and at tt with 1.5 V, both printed after done, 13.6 min for the two runs side by side |
-| build/logic/bist_rtl_tt2 | `signoff sim signoff/batram.toml bist_rtl --corner tt` | failures = 0, 1.7 min including the block runs |
-| build/logic/bist_reset2 | `signoff sim signoff/batram.toml bist_reset` | unknown_outputs = 0 over 29 checks |
-| build/logic/copy | the bist_rtl testbench on a copy with the logic fault applied, model.args of bist_rtl_tt2 | failures = 1 (qb_bit) |
-| build/logic/copy_old | the bist_rtl testbench on a copy with the old pattern, model.args of bist_rtl_tt2 | failures = 1 (doubled_row) |
+| build/lead/bist_pipe | `signoff sim signoff/batram.toml bist --corner tt -j 2` | bit_errors = 0 at tt and at tt with 1.5 V, both printed after done |
+| build/logic/rtl | `signoff sim signoff/batram.toml bist_rtl --corner tt` | failures = 0, including its own block runs |
+| build/logic/reset | `signoff sim signoff/batram.toml bist_reset` | unknown_outputs = 0 over 29 checks |
+| build/logic/copy_fault | the bist_rtl testbench in Icarus on a copy of rtl/bist.sv with the logic fault applied, with the model.args of build/logic/rtl | failures = 1 (qb_bit) |
+| build/logic/copy_oldpat | the same on a copy with the old pattern {a, ~a, a, ~a} | failures = 1 (doubled_row) |
 
-The block figures of bist_rtl_tt2 were clk_to_wl_ns = 0.441, wl_to_sae_ns = 0.191, sae_to_q_ns = 0.331, bitline_slew_mv_per_ns = 9115 and offset_sigma_mv = 7.78. With them the cases ended with these counts:
+The block figures of build/logic/rtl were clk_to_wl_ns = 0.440, wl_to_sae_ns = 0.191, sae_to_q_ns = 0.331, bitline_slew_mv_per_ns = 9115 and offset_sigma_mv = 7.78 (sae_to_q_ns was taken before SAE in its block run became a ramp of the macro's own rise time, doc/notes/model.md). With them the cases ended with these counts, done rising 66 rises after reset in every case:
 
-| Case | bist_rtl_tt2 | With the logic fault | With the old pattern |
+| Case | build/logic/rtl | With the logic fault | With the old pattern |
 |---|---|---|---|
 | clean | 0 | 0 | 0 |
 | stuck_bit | 4 | 2 | 4 |
 | address_bit | 560 | 280 | 576 |
 | doubled_row | 16 | 8 | 0 |
 | qb_bit | 16 | 0 | 24 |
+
+The CI run repeats bist_rtl, bist_reset and the logic fault in `signoff run signoff/batram.toml`.
