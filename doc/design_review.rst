@@ -109,8 +109,10 @@ plan together with the first cut's netlists, decks and read waveforms.
      - medium
      - ``access_error_pct`` is the magnitude of the difference over the
        transistor access time.
-     - Not built yet: the model and its tests (a model too fast and one too
-       slow) are listed in ``signoff/pending``.
+     - ``tests/test_model_bench.py``: a model 18% too fast and one 17% too
+       slow both fail the 15% bar, and missing, garbled, truncated or absent
+       block results fail with a message that names them. Row
+       ``model_agreement`` at every corner in CI.
    * - 8
      - On the schematic at ss_hot the split passes 150 mV about 0.1 ns
        after the far-end word line, but SAE came 0.42 ns after it through two
@@ -135,8 +137,12 @@ plan together with the first cut's netlists, decks and read waveforms.
        precharge devices, write driver and sense amplifier, and the sigma
        from the input pair and the latch NMOS pair, checked once against the
        offset row.
-     - Not built yet: the model bench and the sigma check, listed in
-       ``signoff/pending`` under ``model_agreement``.
+     - ``model`` bench at every corner in CI: the slew comes from
+       ``benches/model/bitline_slew.sp`` on the extracted core with column
+       0's write driver and sense amplifier, and its split is recorded beside
+       the transistors' split (``doc/notes/model.md``). The Pelgrom estimate
+       over both pairs is 7.78 mV against 6.81 to 7.92 mV in the offset row,
+       checked once and recorded in ``doc/notes/model.md``.
    * - 10
      - A slip inside a block moves the model and the transistors alike, so
        ``model_agreement`` cannot catch a circuit fault that slows access to
@@ -144,20 +150,28 @@ plan together with the first cut's netlists, decks and read waveforms.
      - medium
      - The model bench prints its own access time, held by a project row at
        ss_hot to 2.05 ns, and the model-moving fault is aimed at that row.
-     - Not built yet: the row and the fault are listed in
-       ``signoff/pending`` (``model_access``, ``model_fault``).
+     - Row ``model_access`` at ss_hot in CI, and the fault
+       ``sae_driver_long_channel`` (the SAE driver PMOS at 1.5 um length)
+       aimed at it. On a copy with the slip the model's access was 2.664 ns
+       and the read bench met every row at ss_hot (2.596 ns, readback errors
+       0); a tenth of the driver's width was not caught (1.960 ns), because
+       this driver is 14 um wide (``doc/notes/model.md``).
    * - 11
      - With P(a) = {a, ~a, a, ~a}, ~P(a) equals P(~a), so a write to word 2
        that also lands on word 13 passes the whole march.
      - medium
      - P(a) = {a, ~a, a, 4'b0101}.
-     - Not built yet: the pattern change and the doubled-row case of the
-       bench around the model are listed in ``signoff/pending``
-       (``bist_pattern``, ``bist_bench``).
+     - ``bist_rtl`` bench in CI, case doubled_row: a write to word 2 also
+       lands on word 13, and the BIST counts 16 wrong bits. On a copy with
+       the old pattern the same case counted 0 (``doc/notes/bist_views.md``).
+       The transistor BIST reruns at every corner in CI with the new
+       pattern.
    * - 12
      - A bench around the model with no corner cannot read the model
        bench's block results, because benches share none.
      - medium
      - ``bist_rtl`` runs at tt with the model's blocks in its ``cell`` and
        makes its own block runs.
-     - Not built yet: listed in ``signoff/pending`` under ``bist_bench``.
+     - ``bist_rtl`` at tt in CI, whose command runs
+       ``benches/model/blocks.py`` in its own run folder before the BIST;
+       the logic fault ``bist_ignores_qb`` is caught by it.

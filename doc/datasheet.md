@@ -8,10 +8,16 @@ The bitcell array with its precharge and equalize row is drawn, and the macro
 benches simulate its C-only extraction. The decoder, control, timer, write
 drivers, sense amplifiers and output latches are transistor schematics with
 estimated wire loads (0.2 fF/um of column-wide control line, and the
-extracted 31.6 fF of a word line on the dummy word line). Figures are from the
-CI run of 2026-12-25 (`signoff run signoff/batram.toml` and `signoff run
-signoff/core.toml`) unless a line says otherwise, and each table says whether
-it comes from the extracted core or from a schematic.
+extracted 31.6 fF of a word line on the dummy word line). The BIST is
+SystemVerilog, hardened in sky130_fd_sc_hd by the kit's stock OpenROAD flow.
+Every table says where its figures come from: the extracted core (with the
+rest of the macro on its schematic), a schematic, the real-number model, or
+the BIST's routed layout.
+
+Figures are from the CI run of @CIDATE@ on a fresh clone with an empty HOME
+(`.ci/run`: `signoff run signoff/batram.toml`, verdict @VERDICT@, and
+`signoff run signoff/core.toml`, verdict SIGNOFF PASS), called "the CI run"
+below, unless a line names another run.
 
 ## Ports
 
@@ -25,7 +31,7 @@ it comes from the extracted core or from a schematic.
 | VDD, VSS | supply | 1.62 to 1.98 V; data retained at 1.0 V with CLK held low |
 
 Inputs may move at any time except from 0.5 ns before to 0.3 ns after the
-CLK rise. Q and QB change only on reads.
+CLK rise. Q and QB change only on reads, within the access time below.
 
 ## Operation
 
@@ -43,34 +49,57 @@ CLK rise. Q and QB change only on reads.
 - CLK falls: the word line, WEN and the timer output fall. Precharge and the
   latches wait until all three are low.
 
-## Read timing and energy
+## Timing
 
-Read bench (`benches/read.sp`) on the extracted core, timed reads of the
-farthest word after a read of the nearest, with every Q and QB moving. Access
-is from the CLK pin at 50% to the latest of the 32 Q and QB crossings. The
-split is the smallest column at its SAE crossing. The gap is between the
-far-end word line at 10% and the precharge gates at 10% of their swing, at
-both edges. Kickback is the largest fall of a column's high bitline between
-SAE and the CLK fall.
+Read bench (`benches/read.sp`) on the extracted core, CI run. CLK is 100 MHz
+with 50% duty, fed through a sky130_fd_sc_hd__clkbuf_4, and each Q and QB
+drives one sky130_fd_sc_hd__inv_1 and 5 fF. Access is from the CLK pin at 50%
+to the latest of the 32 Q and QB crossings of a read of the farthest word
+after a read of the nearest, with every output moving.
 
-| Corner | Process, VDD, T | Access (ns) | CLK to word line (ns) | CLK to SAE (ns) | Split (mV) | Kickback (mV) | Energy per read (pJ) | Gap (ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 0.940 | 0.436 | 0.628 | 1413 | 641 | 5.77 | 164 |
-| ss_hot | ss, 1.62 V, 125 C | 1.361 | 0.617 | 0.887 | 1121 | 559 | 4.79 | 251 |
-| ff_cold | ff, 1.98 V, -40 C | 0.671 | 0.317 | 0.457 | 1670 | 734 | 6.69 | 109 |
-| fastn_hot | sf, 1.62 V, 125 C | 1.162 | 0.535 | 0.763 | 1291 | 592 | 4.63 | 200 |
-| slown_cold | fs, 1.62 V, -40 C | 1.124 | 0.515 | 0.751 | 1238 | 508 | 4.61 | 210 |
+| Corner | Process, VDD, T | Access (ns) | Setup (ns) | Hold (ns) | Readback errors |
+|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | 0.940 | 0.5 | 0.3 | 0 |
+| ss_hot | ss, 1.62 V, 125 C | 1.361 | 0.5 | 0.3 | 0 |
+| ff_cold | ff, 1.98 V, -40 C | 0.671 | 0.5 | 0.3 | 0 |
+| fastn_hot | sf, 1.62 V, 125 C | 1.162 | 0.5 | 0.3 | 0 |
+| slown_cold | fs, 1.62 V, -40 C | 1.124 | 0.5 | 0.3 | 0 |
 
-The limits are 4.0 ns of access at ss_hot and 8 pJ at tt. The split at SAE is
-more than 1.1 V at every corner, far above the 40 mV that the sense margin
-needs (doc/notes/macro.md). CLK to word line runs to the far-end dummy word
-line at 50%, and CLK to SAE to SAE at 50%.
+The limit on access is 4.0 ns at ss_hot. Setup and hold are the times that
+the bench tests, not a search for the least that works: it moves A, D and
+WRITE 0.5 ns before and 0.3 ns after the CLK rise, and 0, 0.35 and 0.7 ns
+after the CLK fall, and every word of the pattern reads back at every corner
+(row read_readback). The least setup and hold have not been searched for.
 
-Inputs have a setup of 0.5 ns and a hold of 0.3 ns to the CLK rise. The read
-bench moves A, D and WRITE at those times and 0, 0.35 and 0.7 ns after the
-CLK fall, and every word reads back at every corner (read_readback).
+## Read detail and energy
 
-## Core
+Same runs. The split is the smallest column at its SAE crossing. The gap is
+between the far-end word line at 10% and the precharge gates at 10% of their
+swing, at both edges. Kickback is the largest fall of a column's high bitline
+between SAE and the CLK fall.
+
+| Corner | CLK to word line (ns) | CLK to SAE (ns) | Split (mV) | Kickback (mV) | Energy per read (pJ) | Gap (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.436 | 0.628 | 1413 | 641 | 5.77 | 164 |
+| ss_hot | 0.617 | 0.887 | 1121 | 559 | 4.79 | 251 |
+| ff_cold | 0.317 | 0.457 | 1670 | 734 | 6.69 | 109 |
+| fastn_hot | 0.535 | 0.763 | 1291 | 592 | 4.63 | 200 |
+| slown_cold | 0.515 | 0.751 | 1238 | 508 | 4.61 | 210 |
+
+The limit on read energy is 8 pJ at tt. The split at SAE is more than 1.1 V
+at every corner, far above the 40 mV that the sense margin needs
+(doc/notes/macro.md). CLK to word line runs to the far-end dummy word line at
+50%, and CLK to SAE to SAE at 50%.
+
+![Read of row 15 at ss_hot](plots/read_ss_hot.png)
+
+The read waveform above is from the same CI run (`read_wave.txt` of the read
+bench at ss_hot): CLK, the precharge gates, the far-end word line and SAE,
+column 0's bitlines, and Q0 and QB0, around the timed read of row 15.
+
+![Read access against corner](plots/access_corners.png)
+
+## Core and area
 
 | Figure | Result |
 |---|---|
@@ -90,6 +119,10 @@ sums of the extracted capacitors on one net (doc/notes/layout.md), and leave
 out the junctions, which the extracted devices carry.
 
 ![sram_core layout](sram_core.png)
+
+Area: the drawn core is 1954.8 um2. The decoder, control, timer and column
+circuits are not drawn, so the macro's whole area is not known; the BIST,
+hardened apart from the macro, takes a die of @BIST_DIE@ (below).
 
 ## Sense amplifier offset
 
@@ -113,6 +146,11 @@ Mean less four sigma over mismatch samples. The 200-sample lines are from one
 | Write trip on BL | ss, 1.62 V, -40 C | 200 | 571.7 | 28.8 | 456.5 | 250 |
 | Hold SNM | fs, 1.0 V, 125 C (worst) | 30 | 328.5 | 11.1 | 284.1 | 100 |
 | Hold SNM | fs, 1.0 V, 125 C (worst) | 200 | 329.5 | 11.4 | 284.0 | 100 |
+
+![Read butterfly at fastn_hot](plots/butterfly_fastn_hot.png)
+
+The butterfly above holds the read butterflies of the 50 mismatch samples of
+the read SNM bench at fastn_hot in the CI run, on the schematic cell.
 
 Hold SNM at 1.0 V and 125 C, 30 samples, at each process corner:
 
@@ -151,9 +189,77 @@ Run: `make retention` (`signoff sim benches/retention/retention.toml
 retention --corner ss_hot,ff_cold --at vdd=1.62`) on 2026-12-25. The hold
 SNM above gives the cell's own margin at 1.0 V.
 
-## Not yet characterised
+## Real-number model
 
-- The real-number model and its agreement with the transistors.
-- Plots of the main curves are not made yet.
-- Retention at 1.0 V has only the hold SNM above; no bench lowers the supply
-  of the whole macro yet.
+rtl/batram_model.sv is a SystemVerilog model of the macro's read, with real
+numbers for its timing and sense margin (doc/notes/model.md):
+
+    access = CLK to word line + word line to SAE + SAE to Q
+    split at SAE = bitline slew x (word line to SAE)
+    sense margin = split - 6 x offset sigma; Q and QB go to X below zero
+
+Its five parameters come from short block runs that the model bench makes at
+each corner on the extracted core and the schematics; the offset sigma is a
+Pelgrom estimate over the sense amplifier's input and latch pairs (7.78 mV at
+every corner, against 6.81 to 7.92 mV in the offset bench's 30 samples). The
+model bench also makes one read of the farthest word on the whole macro in
+transistors at the same corner. Model bench, CI run:
+
+@MODEL_TABLE@
+
+The rows are model_agreement, |model - transistor| / transistor at most 15%
+at every corner, and model_access, the model's own access at most 2.05 ns at
+ss_hot. The model bench's transistor read starts from set node voltages, so
+it differs a little from the read bench's access, which follows a read of
+the nearest word. The model's split is taken from the bitline's slew while
+the split is small and runs 19 to 34% above the transistors' at SAE, where
+the split is more than 1 V; its margin is more than 1.3 V at every corner.
+
+![Model against transistors](plots/model_agreement.png)
+
+## Built-in self-test
+
+The march BIST (rtl/bist.sv) writes P(a) = {a, ~a, a, 4'b0101} to every word
+with the address rising, reads P(a) and writes ~P(a) with the address rising,
+then reads ~P(a) with the address falling, and counts every wrong or missing
+Q and QB bit in bit_errors. A clean march raises done 66 CLK rises after
+rst_n rises. Its ports:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | the macro's CLK; reset, asynchronous, rising away from both CLK edges |
+| q_hi, q_lo, qb_hi, qb_lo [15:0] | input | Q and QB above 90% and above 10% of VDD |
+| write, a[3:0], d[15:0] | output | to the macro, launched at the CLK fall |
+| done, bit_errors[9:0] | output | end of the march and the count of wrong bits, saturating at 1023 |
+
+| Figure | Condition | From | Result | Limit |
+|---|---|---|---|---|
+| BIST bit errors, whole macro with the BIST in d_cosim | every corner, and ss at 1.5 V, 125 C | extracted core | @BIST_ERRORS@ | 0 |
+| Cases that did not behave around the model (clean, stuck bit, stuck address bit, doubled row 2 on 13, stuck QB bit) | tt | model | @BIST_RTL@ | 0 |
+| Unknown outputs after reset, 29 checks | Icarus | RTL | @BIST_RESET@ | 0 |
+| Route violations | stock OpenROAD flow, sky130_fd_sc_hd, 10 ns | routed layout | @ROUTE@ | 0 |
+| Worst slack, setup and hold | ss_100C_1v60, 5% derate | routed layout | @SLOW@ ns | at least 0 |
+| Worst slack, setup and hold | ff_n40C_1v95, 5% derate | routed layout | @FAST@ ns | at least 0 |
+| Die | | routed layout | @BIST_DIE@ | reported |
+
+The flow's settings and constraints are in doc/notes/bist_flow.md, and the
+cases of the bench around the model in doc/notes/bist_views.md.
+
+## Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block: the sense
+amplifier is a clocked latch reset on every cycle, and nothing draws a bias
+current. It therefore has no stability or start-up figure. Power-up state of
+the cells is not defined; the BIST writes every word before it reads.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that `signoff run` applies to a copy, CI run:
+
+| Fault | Slip | Row that catches it | Result |
+|---|---|---|---|
+| write_driver_wrong_bitline | the write driver pulls down the wrong bitline | read_energy at tt | @F1@ |
+| sense_clocked_by_clk | the sense amplifiers clocked by CLK instead of SAE | read_access at ss_hot | @F2@ |
+| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | @F3@ |
+| core_bitline_contact_missing | a bitline contact left out of the core's layout | lvs | @F4@ |
+| bist_ignores_qb | the BIST's compare ignores QB | bist_bench at tt | @F5@ |

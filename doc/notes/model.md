@@ -25,7 +25,7 @@ own block runs.
 | clk_to_wl_ns | clock_to_word_line.sp | the macro without its output latches; CLK at 50% to the far-end dummy word line at 50% |
 | wl_to_sae_ns, sae_rise_ps | word_line_to_sae.sp | control, timer and decoder with the 16 sense amplifiers on SAE; far-end word line at 50% to SAE at 50%, and SAE's 10% to 90% time |
 | bitline_slew_mv_per_ns | bitline_slew.sp | the extracted core with the write driver and sense amplifier of column 0; row 15's word line rises and the split is fitted between 10% and 30% of VDD |
-| sae_to_q_ns | sae_to_q.sp | the extracted core and all 16 columns, each pair started at the predicted split; SAE rises as a ramp with the measured 10% to 90% time; SAE at 50% to the last of the 32 Q and QB crossings |
+| sae_to_q_ns, sae_feed_rise_ps | sae_to_q.sp | the extracted core and all 16 columns, each pair started at the predicted split, with SAE made by the macro's control and sense timer from kit-buffered CLK and far-end word line; SAE at 50% to the last of the 32 Q and QB crossings |
 | offset_sigma_mv | none | Pelgrom estimate, below |
 
 The bitline slew comes from the extracted column with its devices attached,
@@ -35,10 +35,12 @@ finding 9).
 
 The first SAE-to-Q deck drove SAE through a kit clkbuf_16. Its edge did not
 follow the macro's SAE driver, so a slow driver moved the word-line-to-SAE
-figure and left SAE to Q as it was. SAE is now a ramp with the rise time that
-the word-line-to-SAE run measured. The word-line-to-SAE, SAE-to-Q and
-macro-read windows were widened at the same time (to 6, 4 and 6.9 ns), so
-that a slow block is timed rather than voiding the run.
+figure and left SAE to Q as it was. SAE now comes from the macro's own
+control and sense timer, whose latch, precharge and write-enable outputs go
+to nets of their own, so that the columns stay as they are at SAE. The
+word-line-to-SAE, SAE-to-Q and macro-read windows were widened at the same
+time (to 6, 5 and 6.9 ns), so that a slow block is timed rather than voiding
+the run.
 
 ## Offset sigma
 
@@ -84,17 +86,10 @@ read makes it exit non-zero. tests/test_model_bench.py holds the arithmetic's
 tests: a model too fast and one too slow both fail the 15%, and a missing,
 garbled, truncated or absent block result fails with a message that names it.
 
-Runs after the SAE ramp change: `signoff sim signoff/batram.toml model
---corner ss_hot --out build/model/ss2` and `... --corner
-tt,ff_cold,fastn_hot,slown_cold -j 4 --out build/model/all4b`, 2026-12-25.
-
-| Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Slew (mV/ns) | Model access (ns) | Transistor access (ns) | Error (%) | Model split (mV) | Transistor split (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.440 | 0.191 | 0.327 | 9115 | 0.958 | 0.943 | 1.59 | 1740 | 1394 |
-| ss_hot | 0.620 | 0.267 | 0.499 | 5263 | 1.386 | 1.357 | 2.16 | 1406 | 1108 |
-| ff_cold | 0.321 | 0.141 | 0.222 | 13810 | 0.684 | 0.679 | 0.70 | 1943 | 1640 |
-| fastn_hot | 0.537 | 0.227 | 0.419 | 6812 | 1.183 | 1.161 | 1.92 | 1548 | 1275 |
-| slown_cold | 0.518 | 0.233 | 0.394 | 7004 | 1.144 | 1.125 | 1.71 | 1634 | 1224 |
+The figures at every corner are those of the CI run, in the datasheet's
+section on the model. The runs by hand below, made while the bench was built
+(2026-12-25), gave the same picture at every corner: the model 0.7 to 2.9%
+slow, and its split 19 to 34% above the transistors'.
 
 The model is 1 to 3% slow at every corner, because the sum takes each block's
 own 50% crossing and the next block starts to move before its input reaches
@@ -115,25 +110,34 @@ entry in signoff/batram/model.toml aims it at model_access, which
 `signoff run` simulates at ss_hot alone.
 
 By hand on a copy with the slip, `signoff sim signoff/batram.toml model
---corner ss_hot` (2026-12-25), against build/model/ss2:
+--corner ss_hot --out build/mf2`, against the clean `signoff sim
+signoff/batram.toml model --corner ss_hot --out build/model/ss3`, both on
+2026-12-25:
 
 | Figure at ss_hot | Clean | With the slip | Moved by |
 |---|---|---|---|
 | wl_to_sae_ns | 0.267 | 1.400 | +1.133 |
-| sae_rise_ps | 138 | 1748 | +1610 |
-| sae_to_q_ns | 0.499 | 0.635 | +0.136 |
-| model access_ns (row at most 2.05) | 1.386 | 2.655 | +1.269 |
-| transistor access (ns) | 1.357 | 2.593 | +1.236 |
-| access_error_pct | 2.16 | 2.39 | +0.23 |
+| sae_rise_ps, SAE 10% to 90% | 138 | 1748 | +1610 |
+| sae_to_q_ns | 0.500 | 0.644 | +0.144 |
+| model access_ns (row at most 2.05) | 1.387 | 2.664 | +1.277 |
+| transistor access in the model bench (ns) | 1.357 | 2.593 | +1.236 |
+| access_error_pct (row at most 15) | 2.23 | 2.74 | +0.51 |
 
 The slip moves the word-line-to-SAE figure most, and model_access goes past
 its row, while access_error_pct hardly moves, as the design review expected
-(finding 10). The transistor read of the model bench read every one of its 32
-outputs right.
+(finding 10). The transistor read of the model bench read all 32 outputs
+right. The read bench on the same copy at ss_hot (`signoff sim
+signoff/batram.toml read --corner ss_hot --out build/read`) met every one of
+its rows: read access 2.596 ns against 4.0 ns, readback errors 0, split
+1518 mV, and the BIST on the whole macro on the same copy (`signoff sim
+signoff/batram.toml bist --corner ss_hot --out build/bist`) ended with
+bit_errors 0 at ss_hot and at 1.5 V. No locked row catches the slip, and
+model_access does.
 
 The plan's example, the driver at a tenth of its width (1.4 um), was tried
 first in the same way and was not caught: word line to SAE rose to 0.718 ns
-and the model's access to 1.943 ns, under the 2.05 ns row, with the
-transistors at 1.906 ns. This driver is 14 um wide, more than twice the plan's
-6 um, so a tenth of it is still strong enough. A driver of 0.6 um, the design
-review's case, gave a model access of 2.799 ns.
+and the model's access to 1.960 ns, under the 2.05 ns row, with the
+transistors at 1.906 ns (build/mf2 on a copy with that slip). This driver is
+14 um wide, more than twice the plan's 6 um, so a tenth of it is still strong
+enough. A driver of 0.6 um, the design review's case, gave a model access of
+2.799 ns with the first SAE-to-Q deck.
