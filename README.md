@@ -45,9 +45,11 @@ is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a fresh clone (`signoff run
-signoff/batram.toml`, verdict SIGNOFF OPEN, and `signoff run
-signoff/core.toml`, verdict SIGNOFF PASS). "Extracted core" means the drawn core's
+Figures from the CI run of 2026-12-25 on a fresh clone of commit 142c1d3
+(`signoff run signoff/batram.toml`, verdict SIGNOFF PASS, and `signoff run
+signoff/core.toml`, verdict SIGNOFF PASS). The one row left in
+signoff/pending, array leakage at 125 C, is a record outside CI and outside
+the specification's condition of 85 C. "Extracted core" means the drawn core's
 C-only extraction with the rest of the macro on its schematic (signoff's
 table says "on the schematic" for such rows, because the other blocks are). The bitcell
 margins with 200 samples are from one `make bitcell200` run outside CI on the
@@ -73,11 +75,11 @@ same cell, which has not changed since.
 | Readback with inputs moving near both CLK edges | every corner | 0 errors | 0 | extracted core | met (project row) |
 | Gap between word line and precharge | every corner | at least 50 ps | 108.6 ps (ff_cold) | extracted core | met (project row) |
 | Word line to a 100 mV split, core alone | every corner | at most 0.1 ns | 0.065 ns (slown_cold) | extracted core | met (project row, signoff/core.toml) |
-| Model access against one transistor read, \|model - transistor\| / transistor | every corner | at most 15% | @MODEL_WORST@ | model, extracted core | met |
-| Model's own read access | ss_hot | at most 2.05 ns | @MODEL_SS@ | model | met (project row) |
-| BIST around the model: clean, stuck bit, stuck address bit, doubled row, stuck QB bit | tt | 0 cases amiss | @BIST_RTL@ | model | met |
-| BIST outputs unknown after reset | Icarus | 0 | @BIST_RESET@ | RTL | met |
-| BIST routed in sky130_fd_sc_hd at 10 ns: violations, slow and fast slack | ss_100C_1v60, ff_n40C_1v95, 5% derate | 0, at least 0, at least 0 | @FLOW@ | routed layout | met |
+| Model access against one transistor read, \|model - transistor\| / transistor | every corner | at most 15% | 2.23% (ss_hot) | model, extracted core | met |
+| Model's own read access | ss_hot | at most 2.05 ns | 1.387 ns | model | met (project row) |
+| BIST around the model: clean, stuck bit, stuck address bit, doubled row, stuck QB bit | tt | 0 cases amiss | 0 | model | met |
+| BIST outputs unknown after reset | Icarus | 0 | 0 | RTL | met |
+| BIST routed in sky130_fd_sc_hd at 10 ns: violations, slow and fast slack | ss_100C_1v60, ff_n40C_1v95, 5% derate | 0, at least 0, at least 0 | 0, 0.592 and 0.160 ns | routed layout | met |
 
 The core passes DRC in KLayout (the kit's sky130A_mr.drc) and in Magic's full
 rules with no marker, and LVS in netgen matches all 1,584 devices and 51
@@ -96,7 +98,13 @@ sense timing was reworked, against a goal of 1.4 ns
 Model access against the transistors, model bench in the CI run (the
 transistor read is the model bench's own read of the farthest word):
 
-@MODEL_TABLE@
+| Corner | Model (ns) | Transistors, model bench (ns) | Transistors, read bench (ns) | \|model - transistor\| / transistor (%) |
+|---|---|---|---|---|
+| tt | 0.959 | 0.943 | 0.940 | 1.69 |
+| ss_hot | 1.387 | 1.357 | 1.361 | 2.23 |
+| ff_cold | 0.685 | 0.679 | 0.671 | 0.85 |
+| fastn_hot | 1.183 | 1.161 | 1.162 | 1.92 |
+| slown_cold | 1.146 | 1.125 | 1.124 | 1.88 |
 
 The planted faults are all caught in that run: a write driver that pulls down
 the wrong bitline (read_energy at tt gives no figure), sense amplifiers
@@ -140,7 +148,7 @@ CI (`.ci/run`) checks the generated netlists against their scripts, builds
 the BIST library and the core's GDS, runs the tests, runs `signoff run` on
 every configuration in signoff/ and prints signoff/pending. It fails on
 SIGNOFF FAIL or ERROR. A whole CI run on a fresh clone with an empty HOME took
-@CITIME@ of wall time on 8 cores (@CIDATE@), most of it six BIST runs of
+32 min 15 s of wall time on 8 cores (2026-12-25, commit 142c1d3), most of it six BIST runs of
 about 11 minutes each, against the 30 minutes that CI aims at.
 
 ## Layout of the repository

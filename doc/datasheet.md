@@ -14,10 +14,12 @@ Every table says where its figures come from: the extracted core (with the
 rest of the macro on its schematic), a schematic, the real-number model, or
 the BIST's routed layout.
 
-Figures are from the CI run of @CIDATE@ on a fresh clone with an empty HOME
-(`.ci/run`: `signoff run signoff/batram.toml`, verdict @VERDICT@, and
-`signoff run signoff/core.toml`, verdict SIGNOFF PASS), called "the CI run"
-below, unless a line names another run.
+Figures are from the CI run of 2026-12-25 on a fresh clone of commit 142c1d3
+with an empty HOME (`.ci/run`: `signoff run signoff/batram.toml`, verdict
+SIGNOFF PASS, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS),
+called "the CI run" below, unless a line names another run. The plots are
+drawn from that run's folder (build/signoff/batram) by
+scripts/plot_datasheet.py (`make plots`), and each names the run.
 
 ## Ports
 
@@ -122,7 +124,7 @@ out the junctions, which the extracted devices carry.
 
 Area: the drawn core is 1954.8 um2. The decoder, control, timer and column
 circuits are not drawn, so the macro's whole area is not known; the BIST,
-hardened apart from the macro, takes a die of @BIST_DIE@ (below).
+hardened apart from the macro, takes a die of 123.2 x 123.2 um (15,170 um2) with 757 cells (below).
 
 ## Sense amplifier offset
 
@@ -205,7 +207,13 @@ every corner, against 6.81 to 7.92 mV in the offset bench's 30 samples). The
 model bench also makes one read of the farthest word on the whole macro in
 transistors at the same corner. Model bench, CI run:
 
-@MODEL_TABLE@
+| Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Bitline slew (mV/ns) | Model access (ns) | Transistor read, model bench (ns) | Read bench access (ns) | Error (%) | Model split (mV) | Transistor split (mV) | Model margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.440 | 0.191 | 0.328 | 9115 | 0.959 | 0.943 | 0.940 | 1.69 | 1740 | 1394 | 1693 |
+| ss_hot | 0.619 | 0.267 | 0.500 | 5263 | 1.387 | 1.357 | 1.361 | 2.23 | 1406 | 1108 | 1359 |
+| ff_cold | 0.321 | 0.141 | 0.223 | 13810 | 0.685 | 0.679 | 0.671 | 0.85 | 1943 | 1640 | 1896 |
+| fastn_hot | 0.537 | 0.227 | 0.420 | 6812 | 1.183 | 1.161 | 1.162 | 1.92 | 1548 | 1275 | 1502 |
+| slown_cold | 0.518 | 0.233 | 0.395 | 7004 | 1.146 | 1.125 | 1.124 | 1.88 | 1634 | 1224 | 1587 |
 
 The rows are model_agreement, |model - transistor| / transistor at most 15%
 at every corner, and model_access, the model's own access at most 2.05 ns at
@@ -234,13 +242,13 @@ rst_n rises. Its ports:
 
 | Figure | Condition | From | Result | Limit |
 |---|---|---|---|---|
-| BIST bit errors, whole macro with the BIST in d_cosim | every corner, and ss at 1.5 V, 125 C | extracted core | @BIST_ERRORS@ | 0 |
-| Cases that did not behave around the model (clean, stuck bit, stuck address bit, doubled row 2 on 13, stuck QB bit) | tt | model | @BIST_RTL@ | 0 |
-| Unknown outputs after reset, 29 checks | Icarus | RTL | @BIST_RESET@ | 0 |
-| Route violations | stock OpenROAD flow, sky130_fd_sc_hd, 10 ns | routed layout | @ROUTE@ | 0 |
-| Worst slack, setup and hold | ss_100C_1v60, 5% derate | routed layout | @SLOW@ ns | at least 0 |
-| Worst slack, setup and hold | ff_n40C_1v95, 5% derate | routed layout | @FAST@ ns | at least 0 |
-| Die | | routed layout | @BIST_DIE@ | reported |
+| BIST bit errors, whole macro with the BIST in d_cosim | every corner, and ss at 1.5 V, 125 C | extracted core | 0 at all five corners and at 1.5 V | 0 |
+| Cases that did not behave around the model (clean, stuck bit, stuck address bit, doubled row 2 on 13, stuck QB bit) | tt | model | 0 | 0 |
+| Unknown outputs after reset, 29 checks | Icarus | RTL | 0 | 0 |
+| Route violations | stock OpenROAD flow, sky130_fd_sc_hd, 10 ns | routed layout | 0 | 0 |
+| Worst slack, setup and hold | ss_100C_1v60, 5% derate | routed layout | 0.592 ns | at least 0 |
+| Worst slack, setup and hold | ff_n40C_1v95, 5% derate | routed layout | 0.160 ns | at least 0 |
+| Die | | routed layout | 123.2 x 123.2 um (15,170 um2) with 757 cells | reported |
 
 The flow's settings and constraints are in doc/notes/bist_flow.md, and the
 cases of the bench around the model in doc/notes/bist_views.md.
@@ -258,8 +266,8 @@ Each is a patch in tests/faults/ that `signoff run` applies to a copy, CI run:
 
 | Fault | Slip | Row that catches it | Result |
 |---|---|---|---|
-| write_driver_wrong_bitline | the write driver pulls down the wrong bitline | read_energy at tt | @F1@ |
-| sense_clocked_by_clk | the sense amplifiers clocked by CLK instead of SAE | read_access at ss_hot | @F2@ |
-| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | @F3@ |
-| core_bitline_contact_missing | a bitline contact left out of the core's layout | lvs | @F4@ |
-| bist_ignores_qb | the BIST's compare ignores QB | bist_bench at tt | @F5@ |
+| write_driver_wrong_bitline | the write driver pulls down the wrong bitline | read_energy at tt | caught: the read bench at tt printed no energy |
+| sense_clocked_by_clk | the sense amplifiers clocked by CLK instead of SAE | read_access at ss_hot | caught: the read bench at ss_hot found no Q or QB edge |
+| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | caught: model access 2.664 ns |
+| core_bitline_contact_missing | a bitline contact left out of the core's layout | lvs | caught: in signoff run signoff/core.toml, LVS finds bl5 missing two device terminals |
+| bist_ignores_qb | the BIST's compare ignores QB | bist_bench at tt | caught: failures = 1 (the stuck QB bit) |
