@@ -1,6 +1,6 @@
 # BIST logic views
 
-The march BIST (rtl/bist.sv) writes P(a) for a rising, reads P(a) and writes ~P(a) for a rising, then reads ~P(a) for a falling. Besides the transistor run of the whole macro (benches/bist.sp), we check it in Icarus with two command benches: one around the real-number model of the macro (bist_rtl) and one on reset alone (bist_reset).
+The march BIST (rtl/bist.sv) writes P(a) for a rising, reads P(a) and writes ~P(a) for a rising, then reads ~P(a) for a falling. Besides the transistor run of the whole macro (benches/bist.sp), it is checked in Icarus by two command benches: one around the real-number model of the macro (bist_rtl) and one on reset alone (bist_reset).
 
 ## Pattern
 
