@@ -115,6 +115,33 @@ def latch_start(prefix, word):
     return lines
 
 
+# OUTPUT LOAD AND TIMING
+# Each Q and QB drives one inv_1 and 5 fF of wire. The control lines time its
+# first 50% crossing after the start edge into "last", and count it in
+# "wrong" if it never crosses or ends short of 90% (or above 10%) of VDD.
+def output_load(net):
+    return [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1",
+            f"cwire_{net} {net} vss 5f"]
+
+
+def output_measures(net, level, start, final_at):
+    return [
+        "let at = -1",
+        f"meas tran at when v({net})=$&half cross=1 td=$&{start}",
+        "if at > last",
+        "  let last = at",
+        "end",
+        "if at < 0",
+        "  let wrong = wrong + 1",
+        "end",
+        "let final = -1",
+        f"meas tran final find v({net}) at={final_at}",
+        f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
+        "  let wrong = wrong + 1",
+        "end",
+    ]
+
+
 # RUNS
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"]
@@ -215,8 +242,7 @@ def bitline_slew(folder):
 # SAE TO Q
 # The core with its precharge off and every column circuit, each pair started
 # at the split that the model predicts. SAE comes from the macro's control and
-# sense timer, their other outputs left on nets of their own. Q and QB drive
-# one inv_1 and 5 fF.
+# sense timer, their other outputs left on nets of their own.
 def sae_to_q(folder, split_mv):
     _, lines = macro_body()
     macro = [rename(instance(lines, "xcore"), {f"wl{row}": "vss" for row in range(ROWS)})]
@@ -234,31 +260,14 @@ def sae_to_q(folder, split_mv):
     start = cell_start("xcore.", lambda row: 0) + latch_start("", READ_WORD)
     for column in range(COLUMNS):
         for pin in ["q", "qb"]:
-            loads.append(f"xload_{pin}{column} {pin}{column} vss vss vdd vdd "
-                         f"load_{pin}{column} sky130_fd_sc_hd__inv_1")
-            loads.append(f"cwire_{pin}{column} {pin}{column} vss 5f")
+            loads += output_load(f"{pin}{column}")
             saves.append(f"v({pin}{column})")
         # Reading 1 takes BLB down, reading 0 takes BL down.
         falling = f"blb{column}" if bit(READ_WORD, column) else f"bl{column}"
         holding = f"bl{column}" if bit(READ_WORD, column) else f"blb{column}"
         start.append(f".ic v({falling})={supply() - split:.4f} v({holding})={supply()}")
         for pin, level in [("q", bit(READ_WORD, column)), ("qb", 1 - bit(READ_WORD, column))]:
-            net = f"{pin}{column}"
-            measures += [
-                "let at = -1",
-                f"meas tran at when v({net})=$&half cross=1 td=$&sae_at",
-                "if at > last",
-                "  let last = at",
-                "end",
-                "if at < 0",
-                "  let wrong = wrong + 1",
-                "end",
-                "let final = -1",
-                f"meas tran final find v({net}) at=4.95n",
-                f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
-                "  let wrong = wrong + 1",
-                "end",
-            ]
+            measures += output_measures(f"{pin}{column}", level, "sae_at", "4.95n")
     deck = fill("sae_to_q.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
                                 "LOADS": loads, "START": start, "SAVES": " ".join(saves),
                                 "MEASURES": measures, "SPLIT": f"{split:.4f}"})

@@ -61,24 +61,9 @@ def transistor_read(folder):
         ]
         for pin, level in [("q", one), ("qb", 1 - one)]:
             net = f"{pin}{column}"
-            loads.append(f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1")
-            loads.append(f"cwire_{net} {net} vss 5f")
+            loads += blocks.output_load(net)
             saves.append(f"v({net})")
-            measures += [
-                "let at = -1",
-                f"meas tran at when v({net})=$&half cross=1 td=$&clk_at",
-                "if at > last",
-                "  let last = at",
-                "end",
-                "if at < 0",
-                "  let wrong = wrong + 1",
-                "end",
-                "let final = -1",
-                f"meas tran final find v({net}) at=6.85n",
-                f"if final {'<' if level else '>'} {'0.9' if level else '0.1'} * supply",
-                "  let wrong = wrong + 1",
-                "end",
-            ]
+            measures += blocks.output_measures(net, level, "clk_at", "6.85n")
     deck = blocks.fill("macro_read.sp", {**blocks.common(folder), "INPUTS": inputs,
                                          "LOADS": loads, "START": start,
                                          "SAVES": " ".join(saves), "MEASURES": measures})
