@@ -121,7 +121,7 @@ def agreement(run, output, label):
     axis.bar(CORNERS, error, color="tab:green")
     axis.axhline(15, color="gray", linestyle="--", linewidth=1)
     axis.text(len(CORNERS) - 0.5, 15, "limit 15%", ha="right", va="bottom", fontsize=7)
-    axis.set_ylabel("|model - transistor| (%)")
+    axis.set_ylabel("|model - transistor| / transistor (%)")
     axis.set_ylim(0, 20)
     axis.set_title(f"Model access error against one transistor read ({label})", fontsize=9)
     figure_.tight_layout()

@@ -45,7 +45,7 @@ is doc/datasheet.md.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on a fresh clone of commit 142c1d3
+Figures from the CI run of 2026-12-25 on a fresh clone of commit 42f99d9
 (`signoff run signoff/batram.toml`, verdict SIGNOFF PASS, and `signoff run
 signoff/core.toml`, verdict SIGNOFF PASS). The one row left in
 signoff/pending, array leakage at 125 C, is a record outside CI and outside
@@ -148,7 +148,7 @@ CI (`.ci/run`) checks the generated netlists against their scripts, builds
 the BIST library and the core's GDS, runs the tests, runs `signoff run` on
 every configuration in signoff/ and prints signoff/pending. It fails on
 SIGNOFF FAIL or ERROR. A whole CI run on a fresh clone with an empty HOME took
-32 min 15 s of wall time on 8 cores (2026-12-25, commit 142c1d3), most of it six BIST runs of
+31 min 28 s of wall time on 8 cores (2026-12-25, commit 42f99d9), most of it six BIST runs of
 about 11 minutes each, against the 30 minutes that CI aims at.
 
 ## Layout of the repository

@@ -14,7 +14,7 @@ Every table says where its figures come from: the extracted core (with the
 rest of the macro on its schematic), a schematic, the real-number model, or
 the BIST's routed layout.
 
-Figures are from the CI run of 2026-12-25 on a fresh clone of commit 142c1d3
+Figures are from the CI run of 2026-12-25 on a fresh clone of commit 42f99d9
 with an empty HOME (`.ci/run`: `signoff run signoff/batram.toml`, verdict
 SIGNOFF PASS, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS),
 called "the CI run" below, unless a line names another run. The plots are
