@@ -128,8 +128,8 @@ hardened apart from the macro, takes a die of 123.2 x 123.2 um (15,170 um2) with
 
 ## Sense amplifier offset
 
-Offset bench (`benches/offset.sp`), 30 mismatch samples a corner, input
-common mode about VDD - 55 mV.
+Offset bench (`benches/offset.sp`) on the schematic sense amplifier, CI run,
+30 mismatch samples a corner, input common mode about VDD - 55 mV.
 
 | Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|
@@ -137,8 +137,11 @@ common mode about VDD - 55 mV.
 
 ## Bitcell margins
 
-Mean less four sigma over mismatch samples. The 200-sample lines are from one
-`make bitcell200` run outside CI on the same cell.
+Mean less four sigma over mismatch samples, on the schematic cell. The
+50- and 30-sample lines are from the CI run. The 200-sample lines are from one
+`make bitcell200` run outside CI (`signoff sim signoff/batram.toml read_snm
+write_trip hold_snm -j 2 --samples 200`, made with the first cut,
+doc/notes/bitcell.md) on the same cell, which has not changed since.
 
 | Figure | Condition | Samples | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit (mV) |
 |---|---|---|---|---|---|---|
@@ -154,7 +157,7 @@ Mean less four sigma over mismatch samples. The 200-sample lines are from one
 The butterfly above holds the read butterflies of the 50 mismatch samples of
 the read SNM bench at fastn_hot in the CI run, on the schematic cell.
 
-Hold SNM at 1.0 V and 125 C, 30 samples, at each process corner:
+Hold SNM at 1.0 V and 125 C, 30 samples, at each process corner, schematic cell, CI run:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
