@@ -55,11 +55,12 @@ $(VENV)/bin/pytest: requirements.txt
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
 
-# CORE LAYOUT
+# LAYOUT
 # The venv that the tests use holds gdstk too (requirements.txt).
 .PHONY: layout layout-png
 layout: $(VENV)/bin/pytest
 	$(VENV)/bin/python layout/sram_core.py $(BUILD)/layout/sram_core.gds
+	$(VENV)/bin/python layout/column.py $(BUILD)/layout
 
 # The committed picture; KLayout's Python module is in $(PYTHON_EXE).
 layout-png: layout

@@ -184,13 +184,16 @@ echo "readback_errors = $&wrong"
 * Access from the CLK pin at 50% to the latest of the 32 Q and QB crossings.
 * The split is taken in the direction of the stored bit at each column's SAE crossing.
 * Kickback is the largest fall of a column's high bitline from SAE at 10% to
-* the CLK fall. wl_ns and sae_ns run from the CLK pin to the far-end dummy
-* word line and to SAE, each at 50%.
+* the CLK fall, and high_bitline_min the lowest level that it reaches there.
+* wl_ns, wl15_ns and sae_ns run from the CLK pin to the far-end dummy word
+* line, to the far end of wl15 and to SAE, each at 50%.
 let access = 0
 let split = 10
 let energy = 0
 let kick = 0
+let high_min = 10
 let word_line = 0
+let real_line = 0
 let sense = 0
 let k = 0
 while k < 2
@@ -201,9 +204,13 @@ while k < 2
   meas tran sae_at when v(xdut.sae)=$&half rise=1 td=$&from
   meas tran sae_start when v(xdut.sae)=$&low rise=1 td=$&from
   meas tran wl_at when v(xdut.wl_far)=$&half rise=1 td=$&from
+  meas tran wl15_at when v(xdut.wl15)=$&half rise=1 td=$&from
   meas tran clk_fall when v(clk)=$&half fall=1 td=$&clk_at
   if wl_at - clk_at > word_line
     let word_line = wl_at - clk_at
+  end
+  if wl15_at - clk_at > real_line
+    let real_line = wl15_at - clk_at
   end
   if sae_at - clk_at > sense
     let sense = sae_at - clk_at
@@ -235,6 +242,9 @@ while k < 2
     if high_top - high_bottom > kick
       let kick = high_top - high_bottom
     end
+    if high_bottom < high_min
+      let high_min = high_bottom
+    end
     let c = c + 1
   end
   let to = clk_at + 10e-9
@@ -247,23 +257,26 @@ while k < 2
 end
 
 * PRECHARGE AND WORD-LINE GAP
-* Far-end dummy word line at 10% against the precharge gates at 90% of VDD
-* (10% of their swing), at both edges of the two timed reads.
+* The far end of wl15 and the far-end dummy word line, each at 10%, against
+* the precharge gates at 90% of VDD (10% of their swing), at both edges of the
+* two timed reads, which select row 15. The smaller gap is the figure.
 let gap = 1
 let k = 0
 while k < 2
   let from = timed{$&k}_rise - 1e-9
   meas tran pre_off when v(xdut.pre_n)=$&high rise=1 td=$&from
-  meas tran wl_on when v(xdut.wl_far)=$&low rise=1 td=$&from
-  meas tran wl_off when v(xdut.wl_far)=$&low fall=1 td=$&wl_on
-  meas tran pre_on when v(xdut.pre_n)=$&high fall=1 td=$&wl_on
-  let rising_gap = wl_on - pre_off
-  let falling_gap = pre_on - wl_off
-  if rising_gap < gap
-    let gap = rising_gap
-  end
-  if falling_gap < gap
-    let gap = falling_gap
+  foreach line wl_far wl15
+    meas tran wl_on when v(xdut.$line)=$&low rise=1 td=$&from
+    meas tran wl_off when v(xdut.$line)=$&low fall=1 td=$&wl_on
+    meas tran pre_on when v(xdut.pre_n)=$&high fall=1 td=$&wl_on
+    let rising_gap = wl_on - pre_off
+    let falling_gap = pre_on - wl_off
+    if rising_gap < gap
+      let gap = rising_gap
+    end
+    if falling_gap < gap
+      let gap = falling_gap
+    end
   end
   let k = k + 1
 end
@@ -278,10 +291,14 @@ if wrong = 0
   echo "energy_pj = $&energy_pj"
   echo "precharge_gap_ps = $&gap_ps"
   let kickback_mv = kick * 1e3
+  let high_bitline_min_mv = high_min * 1e3
   let wl_ns = word_line * 1e9
+  let wl15_ns = real_line * 1e9
   let sae_ns = sense * 1e9
   echo "kickback_mv = $&kickback_mv"
+  echo "high_bitline_min_mv = $&high_bitline_min_mv"
   echo "wl_ns = $&wl_ns"
+  echo "wl15_ns = $&wl15_ns"
   echo "sae_ns = $&sae_ns"
 end
 .endc

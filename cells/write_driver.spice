@@ -14,9 +14,10 @@ xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xyn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pull-up
 
 * PULL-DOWNS
-* BL falls to write a 0 and BLB falls to write a 1. The stack beats the cell
-* pull-up by a wide margin, so BL reaches ground well inside the word-line pulse.
-xbla bl wen blm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=2.21 $ series pair, about 3 times the cell access device
+* BL falls to write a 0 and BLB falls to write a 1. The two 1.0 um devices in
+* series are about 0.8 times one 0.63 um access device, but about three times
+* the cell pull-up, so BL reaches ground well inside the word-line pulse.
+xbla bl wen blm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=2.21 $ series pair, about 0.8 times the cell access device
 xbld blm x vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.105 as=0.29 pd=2.21 ps=2.58 $ x is high when d is 0
 xbba blb wen bbm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=2.21 $ series pair
 xbbd bbm y vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.105 as=0.29 pd=2.21 ps=2.58 $ y is high when d is 1
