@@ -16,6 +16,17 @@ xph1 ac3 at2 hi1 vdd vss row_decoder_predecode
 xph2 at3 ac2 hi2 vdd vss row_decoder_predecode
 xph3 at3 at2 hi3 vdd vss row_decoder_predecode
 
+* PREDECODER WIRE (estimated)
+* Each line runs up the decoder past four NAND3 inputs, about 26 um at 0.2 fF/um.
+clo0 lo0 vss 5.2f
+clo1 lo1 vss 5.2f
+clo2 lo2 vss 5.2f
+clo3 lo3 vss 5.2f
+chi0 hi0 vss 5.2f
+chi1 hi1 vss 5.2f
+chi2 hi2 vss 5.2f
+chi3 hi3 vss 5.2f
+
 * WORD-LINE DRIVERS
 xrow0 hi0 lo0 wlen wl0 vdd vss row_decoder_driver
 xrow1 hi0 lo1 wlen wl1 vdd vss row_decoder_driver
@@ -39,22 +50,42 @@ xrow15 hi3 lo3 wlen wl15 vdd vss row_decoder_driver
 * control block waits for it before precharge, and the sense timer starts from it.
 xrowd vdd vdd wlen wl_far vdd vss row_decoder_driver
 
-xdum0 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum1 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum2 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum3 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum4 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum5 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum6 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum7 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum8 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum9 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum10 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum11 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum12 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum13 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum14 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
-xdum15 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ load of one access device, as on a real word line
+* Each cell puts two access gates on its word line, one beside a high and one
+* beside a low storage node, so the dummy carries 16 of each. The grounded
+* ones have a full channel under the gate, a little heavier than a real
+* access device in saturation, so the dummy falls no sooner than wl15.
+xdum0 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum1 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum2 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum3 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum4 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum5 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum6 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum7 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum8 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum9 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum10 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum11 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum12 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum13 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum14 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum15 vdd wl_far vdd vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a high storage node
+xdum16 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum17 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum18 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum19 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum20 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum21 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum22 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum23 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum24 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum25 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum26 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum27 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum28 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum29 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum30 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
+xdum31 vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ access device beside a low storage node
 * wire of the dummy line, as extracted on a word line of the drawn core
 cwire wl_far vss 31.6f
 .ends row_decoder
@@ -95,6 +126,6 @@ xp3 wlb wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xn3 wlb wlen m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1323 pd=3.1 ps=2.73 $ three in series, three times the single NMOS
 xn2 m2 lo m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.1323 pd=2.73 ps=2.73 $ three in series
 xn1 m1 hi vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1323 as=0.3654 pd=2.73 ps=3.1 $ three in series
-xdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rises 16 access gates and 32 fF of extracted wire, about 50 fF
+xdp wl wlb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rises 32 access gates and 32 fF of extracted wire, about 60 fF
 xdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the falling edge is not timed
 .ends row_decoder_driver

@@ -215,20 +215,24 @@ def draw_core(cell, contact, tap, precharge):
     right = COLUMNS * WIDTH
     pitch = (WIDTH / 1000, 0)
 
-    # array: odd rows mirrored, so that each edge is shared by two rows
+    # array: alternate rows mirrored, so that each edge is shared by two rows
     word_lines = []
-    for base, size in groups:
+    for number, (base, size) in enumerate(groups):
         for row in range(size):
-            mirrored = row % 2 == 1
+            mirrored = (row + number) % 2 == 1
             y = base + row * HEIGHT + (HEIGHT if mirrored else 0)
             core.add(gdstk.Reference(cell, (0, y / 1000), x_reflection=mirrored,
                                      columns=COLUMNS, rows=1, spacing=pitch))
             word_lines.append(base + row * HEIGHT + HEIGHT // 2)
 
-    # bitline contacts: bl on the odd edges of each group, blb on the even ones
-    for base, size in groups:
+    # bitline contacts
+    # A group of n rows has n + 1 edges, an odd number, so each group gives one
+    # bitline a contact more than the other. The middle group starts mirrored,
+    # which turns its surplus to bl: bl gets 9 contacts and blb 10, where all
+    # groups alike gave 8 and 11. The one left over follows from the 19 edges.
+    for number, (base, size) in enumerate(groups):
         for edge in range(size + 1):
-            x = BL_X if edge % 2 else WIDTH - BL_X
+            x = BL_X if (edge + number) % 2 else WIDTH - BL_X
             y = base + edge * HEIGHT
             for column in range(COLUMNS):
                 core.add(gdstk.Reference(contact, ((column * WIDTH + x) / 1000, y / 1000)))
