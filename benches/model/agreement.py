@@ -3,8 +3,9 @@ import re
 from pathlib import Path
 
 PLUSARGS = ["clk_to_wl_ns", "wl_to_sae_ns", "sae_to_q_ns",
-            "bitline_slew_mv_per_ns", "offset_sigma_mv"]
+            "bitline_slew_mv_per_ns", "bitline_full_mv", "bitline_knee", "offset_sigma_mv"]
 AGREEMENT_PCT = 15.0
+SPLIT_AGREEMENT_PCT = 15.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -44,8 +45,8 @@ def require(figures, names, source):
 
 
 # BLOCK RESULTS
-# model.args holds one plusarg a line, +name=value. Every one of the five
-# must be there exactly once, and each must be a positive number.
+# model.args holds one plusarg a line, +name=value. Every one of them must be
+# there exactly once, and each must be a positive number.
 def parse_args(text, source="model.args"):
     values = {}
     for count, line in enumerate(text.splitlines(), start=1):
@@ -81,17 +82,65 @@ def format_args(values):
 
 
 # AGREEMENT
+def positive(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BlockResultError(f"{what} {value} is not a positive number")
+    return value
+
+
+def error_pct(model, transistor, what, unit):
+    positive(transistor, f"transistor {what} {unit}")
+    positive(model, f"model {what} {unit}")
+    return abs(model - transistor) / transistor * 100.0
+
+
 def access_error_pct(model_ns, transistor_ns):
-    if transistor_ns <= 0:
-        raise BlockResultError(f"transistor access {transistor_ns} ns is not positive")
-    if model_ns <= 0:
-        raise BlockResultError(f"model access {model_ns} ns is not positive")
-    return abs(model_ns - transistor_ns) / transistor_ns * 100.0
+    return error_pct(model_ns, transistor_ns, "access", "(ns)")
 
 
 def agrees(model_ns, transistor_ns, limit=AGREEMENT_PCT):
     return access_error_pct(model_ns, transistor_ns) <= limit
 
 
-def predicted_split_mv(slew_mv_per_ns, wl_to_sae_ns):
-    return slew_mv_per_ns * wl_to_sae_ns
+def split_error_pct(model_mv, transistor_mv):
+    return error_pct(model_mv, transistor_mv, "split", "(mV)")
+
+
+def split_agrees(model_mv, transistor_mv, limit=SPLIT_AGREEMENT_PCT):
+    return split_error_pct(model_mv, transistor_mv) <= limit
+
+
+# BITLINE DISCHARGE
+# The split follows the straight line of the fitted slew and bends onto the
+# full split, reached once the low bitline is at ground. The knee sets how
+# sharply it bends. This is the equation of rtl/batram_model.sv.
+def predicted_split_mv(slew_mv_per_ns, full_mv, knee, time_ns):
+    positive(slew_mv_per_ns, "bitline slew (mV/ns)")
+    positive(full_mv, "full split (mV)")
+    positive(knee, "knee")
+    line_mv = slew_mv_per_ns * time_ns
+    return line_mv / (1.0 + (line_mv / full_mv) ** knee) ** (1.0 / knee)
+
+
+def discharge_knee(slew_mv_per_ns, full_mv, deep_mv, deep_ns):
+    """Knee that puts the split at deep_mv deep_ns after the word line."""
+    positive(slew_mv_per_ns, "bitline slew (mV/ns)")
+    positive(deep_mv, "deep split (mV)")
+    positive(deep_ns, "time to the deep split (ns)")
+    if deep_mv >= positive(full_mv, "full split (mV)"):
+        raise BlockResultError(f"the deep split {deep_mv:g} mV is not below the full split {full_mv:g} mV")
+
+    # A split on or near its straight line at the deep level would need a
+    # knee past any the bisection holds, so the run has no bend to fit.
+    low, high = 1e-2, 1e2
+    reach = [predicted_split_mv(slew_mv_per_ns, full_mv, knee, deep_ns) for knee in (low, high)]
+    if not reach[0] < deep_mv < reach[1]:
+        raise BlockResultError(f"no knee puts the split at {deep_mv:g} mV {deep_ns:g} ns after the word line, "
+                               f"with a slew of {slew_mv_per_ns:g} mV/ns and a full split of {full_mv:g} mV")
+    for _ in range(200):
+        knee = math.sqrt(low * high)
+        if predicted_split_mv(slew_mv_per_ns, full_mv, knee, deep_ns) < deep_mv:
+            low = knee
+        else:
+            high = knee
+    return math.sqrt(low * high)

@@ -10,22 +10,27 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 
-from agreement import (BlockResultError, PLUSARGS, format_args,  # noqa: E402
-                       parse_figures, predicted_split_mv, require)
+from agreement import (BlockResultError, PLUSARGS, discharge_knee,  # noqa: E402
+                       format_args, parse_figures, predicted_split_mv, require)
 
 ROWS = 16
 COLUMNS = 16
 WORST_ROW = 15                  # farthest from the precharge row and the column circuits
 READ_WORD = 0x5C3A              # mixed data, so both bitlines of a pair fall somewhere
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
-             "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16",
-             "sky130_fd_sc_hd__inv_1"]
+             "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_1"]
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# The split is fitted between 10% and 30% of VDD, after the word line is
-# fully up and before the access device leaves saturation.
+# The split is fitted between 10% and 30% of VDD, before the access device
+# leaves saturation. The knee comes from the time to 70% of VDD, among the
+# splits that SAE sees (68 to 83% of VDD over the corners).
 SLEW_FROM = 0.1
 SLEW_TO = 0.3
+SPLIT_DEEP = 0.7
+
+# Figures of the block runs that the model does not take
+BLOCK_FIGURES = ["sae_rise_ps", "sae_feed_rise_ps", "timer_stage_ns",
+                 "bitline_deep_mv", "bitline_deep_ns", "sae_start_split_mv"]
 
 
 class SimulationError(Exception):
@@ -219,24 +224,38 @@ def word_line_to_sae(folder):
     macro += wire_loads(lines, {"sae", "wlen", "le", "le_n", "wen"})
     inputs = buffers([f"a{n}" for n in range(4)], 1) + buffers(["write"], 0)
     deck = fill("word_line_to_sae.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro})
-    return simulate(folder, "word_line_to_sae", deck, ["wl_to_sae_ns", "sae_rise_ps"])
+    return simulate(folder, "word_line_to_sae", deck,
+                    ["wl_to_sae_ns", "sae_rise_ps", "timer_stage_ns"])
 
 
 # BITLINE SLEW
-# The extracted core with the write driver and sense amplifier of column 0.
-# Only the worst row's word line rises; its cell in column 0 holds 0, so BL falls.
+# The extracted core with the write driver and sense amplifier of column 0,
+# and the row decoder with its latches open on the worst row, so that the word
+# line has the macro's own driver and edge. Its cell in column 0 holds 0, so BL
+# falls. Times run from the far-end word line, as wl_to_sae_ns does.
 def bitline_slew(folder):
     _, lines = macro_body()
-    word_lines = {f"wl{row}": "vss" for row in range(ROWS) if row != WORST_ROW}
-    macro = [rename(instance(lines, "xcore"), word_lines),
+    macro = [instance(lines, "xcore"),
+             rename(instance(lines, "xdecoder"), {"le": "vdd", "le_n": "vss", "wlen": "wlen_feed"}),
              instance(lines, "xwrite0"), instance(lines, "xsense0")]
     inputs = buffers(["le", "wen", "sae", "d0"], 0) + buffers(["le_n"], 1)
+    inputs += buffers([f"a{n}" for n in range(4)], 1)
     start = cell_start("xcore.", lambda row: 0)
     deck = fill("bitline_slew.sp", {**common(folder), "INPUTS": inputs, "MACRO": macro,
-                                    "START": start, "WORD_LINE": f"wl{WORST_ROW}",
+                                    "START": start, "WORD_LINE": "wl_far",
                                     "FALLING": "bl0", "HOLDING": "blb0",
-                                    "FROM": SLEW_FROM, "TO": SLEW_TO})
-    return simulate(folder, "bitline_slew", deck, ["bitline_slew_mv_per_ns"])
+                                    "FROM": SLEW_FROM, "TO": SLEW_TO, "DEEP": SPLIT_DEEP})
+    figures = simulate(folder, "bitline_slew", deck,
+                       ["bitline_slew_mv_per_ns", "bitline_full_mv", "bitline_deep_mv",
+                        "bitline_deep_ns"])
+    try:
+        figures["bitline_knee"] = discharge_knee(figures["bitline_slew_mv_per_ns"],
+                                                 figures["bitline_full_mv"],
+                                                 figures["bitline_deep_mv"],
+                                                 figures["bitline_deep_ns"])
+    except BlockResultError as error:
+        raise SimulationError(f"bitline_slew: {error}; see {folder / 'bitline_slew.log'}") from None
+    return figures
 
 
 # SAE TO Q
@@ -314,39 +333,92 @@ def size_factor(models_fet):
     return lambda w, l: eval(expression, {"__builtins__": {}}, {"w": w, "l": l})
 
 
-def sense_amp_pairs(netlist):
-    text = Path(netlist).read_text()
-    block = re.search(r"^\.subckt\s+sense_amp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+# The pairs are found by net name, so a drawn amplifier can have its devices
+# renumbered, split into fingers and flanked by dummies. Magic may name either
+# end of a channel the drain, so a side is the NMOS on one gate between one
+# pair of channel nets. Devices gated by a supply are dummies and drop out.
+PAIR_GATES = {"input": ("bl", "blb"), "latch": ("sa_q_n", "sa_qb_n")}
+SUPPLY_PORTS = ("vdd", "vss")
+
+
+def subcircuit(text, name):
+    text = re.sub(r"\n\+", " ", text.lower())
+    block = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S)
     if not block:
-        raise SimulationError(f"{netlist}: no subcircuit sense_amp")
-    ports = block.group(1).split()
-    inputs, latch = [], []
-    for line in block.group(2).splitlines():
+        raise SimulationError(f"no subcircuit {name}")
+    return block.group(1).split(), block.group(2).splitlines()
+
+
+def nmos_devices(lines):
+    devices = []
+    for line in lines:
+        line = line.split("$")[0]
         words = line.split()
-        if len(words) < 6 or "nfet_01v8" not in words[5]:
+        if len(words) < 6 or not re.search(r"(^|__)nfet_01v8$", words[5]):
             continue
-        sizes = dict(re.findall(r"\b([wl])\s*=\s*([\d.eE+-]+)", line))
-        device = (words[0], float(sizes["w"]), float(sizes["l"]))
-        if words[2] in ports[0:2]:
-            inputs.append(device)
-        elif words[2] in ports[3:5]:
-            latch.append(device)
-    for name, pair in [("input", inputs), ("latch", latch)]:
-        if len(pair) != 2 or pair[0][1:] != pair[1][1:]:
-            raise SimulationError(f"{netlist}: sense_amp {name} pair is not two matched NMOS: {pair}")
-    return inputs, latch
+        values = dict(re.findall(r"\b(\w+)\s*=\s*(\S+)", line))
+        try:
+            w, l = float(values["w"]), float(values["l"])
+            count = float(values.get("m", values.get("mult", 1)))
+        except (KeyError, ValueError):
+            raise SimulationError(f"sense_amp device {words[0]} has no plain w and l: {line.strip()}") from None
+        devices.append({"gate": words[2], "channel": frozenset((words[1], words[3])),
+                        "area": w * l * count, "l": l})
+    return devices
+
+
+def sense_amp_pairs(text):
+    """Total W x L and the length of each side of the input and latch pairs."""
+    ports, lines = subcircuit(text, "sense_amp")
+    missing = [net for net in SUPPLY_PORTS if net not in ports]
+    if missing:
+        raise SimulationError(f"sense_amp has no port {', '.join(missing)}")
+    sides = {}
+    for device in nmos_devices(lines):
+        if device["gate"] not in SUPPLY_PORTS:
+            sides.setdefault(device["gate"], {}).setdefault(device["channel"], []).append(device)
+
+    pairs = {}
+    for pair, gates in PAIR_GATES.items():
+        found = []
+        for gate in gates:
+            groups = sides.get(gate, {})
+            if not groups:
+                raise SimulationError(f"sense_amp {pair} pair has no NMOS on {gate}")
+            if len(groups) > 1:
+                nets = "; ".join(" and ".join(sorted(channel)) for channel in groups)
+                raise SimulationError(f"sense_amp {pair} pair: the NMOS on {gate} join different nets ({nets})")
+            devices = next(iter(groups.values()))
+            lengths = {device["l"] for device in devices}
+            if len(lengths) != 1:
+                raise SimulationError(f"sense_amp {pair} pair: the fingers on {gate} have lengths {sorted(lengths)}")
+            found.append((sum(device["area"] for device in devices), lengths.pop()))
+        (area, length), (other_area, other_length) = found
+        if not math.isclose(area, other_area, rel_tol=1e-6) or length != other_length:
+            raise SimulationError(f"sense_amp {pair} pair is not matched: {gates[0]} side {area:g} um2 "
+                                  f"at l={length:g}, {gates[1]} side {other_area:g} um2 at l={other_length:g}")
+        pairs[pair] = (area, length)
+    return pairs
+
+
+def pelgrom_sigma_mv(pairs, coefficient, factor):
+    variance = 0.0
+    for area, length in pairs.values():
+        device = coefficient / math.sqrt(area) * factor(area / length, length)
+        variance += 2 * device ** 2
+    return math.sqrt(variance) * 1e3
 
 
 def offset_sigma():
     files = kit_files()
     coefficient = matching_coefficient(files["models_global.spice"])
     factor = size_factor(files["models_fet.spice"])
-    inputs, latch = sense_amp_pairs(os.environ["SIGNOFF_NETLIST"])
-    variance = 0.0
-    for _, w, l in inputs + latch:
-        device = coefficient / math.sqrt(w * l) * factor(w, l)
-        variance += device ** 2
-    return {"offset_sigma_mv": math.sqrt(variance) * 1e3}
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    try:
+        pairs = sense_amp_pairs(Path(netlist).read_text())
+    except SimulationError as error:
+        raise SimulationError(f"{netlist}: {error}") from None
+    return {"offset_sigma_mv": pelgrom_sigma_mv(pairs, coefficient, factor)}
 
 
 # ALL BLOCKS
@@ -356,7 +428,9 @@ def run_blocks():
     figures.update(clock_to_word_line(folder))
     figures.update(word_line_to_sae(folder))
     figures.update(bitline_slew(folder))
-    split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["wl_to_sae_ns"])
+    split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["bitline_full_mv"],
+                               figures["bitline_knee"], figures["wl_to_sae_ns"])
+    figures["sae_start_split_mv"] = split
     figures.update(sae_to_q(folder, split))
     figures.update(offset_sigma())
     (folder / "model.args").write_text(format_args(figures))
@@ -369,7 +443,7 @@ def main():
     except (SimulationError, BlockResultError) as error:
         print(f"block runs failed: {error}", file=sys.stderr)
         return 1
-    for name in PLUSARGS + ["sae_rise_ps", "sae_feed_rise_ps"]:
+    for name in PLUSARGS + BLOCK_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(HERE))
 
 import blocks  # noqa: E402
 from agreement import (BlockResultError, access_error_pct, parse_figures,  # noqa: E402
-                       read_args, require)
+                       read_args, require, split_error_pct)
 
 
 # MODEL IN ICARUS
@@ -77,15 +77,22 @@ def main():
         figures = blocks.run_blocks()
         folder = Path(blocks.environment())
         figures.update(run_model(folder))
+        # The SAE-to-Q run started from the split that the blocks predicted,
+        # so the model's own split must be that same number.
+        if abs(figures["split_mv"] - figures["sae_start_split_mv"]) > 0.1:
+            raise blocks.SimulationError(f"the model's split {figures['split_mv']:g} mV is not the "
+                                         f"{figures['sae_start_split_mv']:g} mV that SAE to Q started from")
         figures.update(transistor_read(folder))
         figures["access_error_pct"] = access_error_pct(figures["access_ns"],
                                                        figures["transistor_access_ns"])
+        figures["split_error_pct"] = split_error_pct(figures["split_mv"],
+                                                     figures["transistor_split_mv"])
     except (blocks.SimulationError, BlockResultError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    names = blocks.PLUSARGS + ["sae_rise_ps", "sae_feed_rise_ps", "access_ns", "split_mv",
-                               "margin_mv", "transistor_access_ns", "transistor_wl_ns",
-                               "transistor_sae_ns", "transistor_split_mv", "access_error_pct"]
+    names = blocks.PLUSARGS + blocks.BLOCK_FIGURES + [
+        "access_ns", "split_mv", "margin_mv", "transistor_access_ns", "transistor_wl_ns",
+        "transistor_sae_ns", "transistor_split_mv", "access_error_pct", "split_error_pct"]
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0

@@ -50,7 +50,7 @@ module model_tb;
     $display("model_readback_errors = %0d", errors);
     if (errors == 0 && last_change > rise)
       $display("access_ns = %.4f", last_change - rise);
-    $display("split_mv = %.2f", dut.split_mv);
+    $display("split_mv = %.3f", dut.split_mv);
     $display("margin_mv = %.2f", dut.margin_mv);
     $finish;
   end
