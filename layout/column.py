@@ -60,7 +60,7 @@ def _write_licons(cell, x, ys):
 
 
 def _write_poly_contact(cell, x, y, tall):
-    """Poly pad and its contact; tall puts the 80 nm enclosures of poly and li above and below."""
+    """Poly pad and its contact. With tall, the 80 nm enclosures of poly and li lie above and below."""
     from drawing import LI, LICON, POLY, square
     wide, narrow = (135, 165) if tall else (165, 135)
     box(cell, POLY, x - wide, y - narrow, x + wide, y + narrow)
@@ -96,9 +96,8 @@ def _write_tap(cell, left, right, y, xs, implant):
 
 
 def _write_stack(cell, mirror, top, gate_track):
-    """One bitline's pull-down pair with its diffusion from top down, BL side;
-    mirror draws BLB's as its image. The lower gate's stub reaches both tracks,
-    and its via sits on gate_track."""
+    """One bitline's pull-down pair, its diffusion hanging from top, drawn for BL or
+    mirrored for BLB. The data gate's stub crosses both tracks, with its via on gate_track."""
     from drawing import DIFF, LI, NPC, NSDM, POLY
     drain, enable, data, source = top - 125, top - 340, top - 820, top - 1035
 
@@ -115,7 +114,7 @@ def _write_stack(cell, mirror, top, gate_track):
     rect(DIFF, 445, top - 1160, 1445, top)
     rect(NSDM, 320, top - 1285, 1570, top + 125)
 
-    # gates: wen above, the data gate below; contacts on the inner side
+    # gates, contacted on the inner side
     for y in (enable, data):
         rect(POLY, 315, y - 75, 1720, y + 75)
         _write_poly_contact(cell, at(1720), y, tall=False)
@@ -152,10 +151,10 @@ def draw_write_driver():
     _write_stack(cell, True, -385, y_track)
 
     # LATCH
-    # Both strips run data, clock, x, clock, keeper and store gates at the
-    # same columns. The data, keeper (y) and store (x) gates are shared; the
-    # two clocks cross, so each strip contacts its own: the PMOS above their
-    # strip, the NMOS below theirs.
+    # Both strips put the data, clock, clock, keeper and store gates in the
+    # same columns, with x between the clocks. The data, keeper (y) and store
+    # (x) gates are shared. The clocks cross, so each strip contacts its own,
+    # the PMOS above their strip and the NMOS below theirs.
     x0, p_top, n_top = 1265, -2190, -3635
     p_bottom, n_bottom = p_top - 840, n_top - 420
     p_gates = _write_strip(cell, x0, p_top, [285, 840, 390, 840, 500, 420, 800, 420, 370, 840, 410], PSDM)
@@ -168,7 +167,7 @@ def draw_write_driver():
     p_rows, n_row = [p_top - 210, p_top - 630], n_top - 210
     top_row, gap_row, bottom_row = p_top + 320, p_bottom - 320, n_bottom - 275
 
-    # gate poly: shared ones run through, the clocks stop at the gap
+    # gate poly, the clocks cut at the gap
     box(cell, POLY, data - 75, bottom_row, data + 75, p_top + 130)
     box(cell, POLY, keeper - 75, n_bottom - 130, keeper + 75, top_row)
     box(cell, POLY, store - 75, n_bottom - 130, store + 75, p_top + 130)
@@ -191,7 +190,7 @@ def draw_write_driver():
         _write_mcon(cell, x, n_row, 320, 260)
         _write_via(cell, x, n_row)
 
-    # x: both strips' middle contact, the store gate and the x track
+    # x, from both strips' middle contact to the store gate and the x track
     box(cell, LI, x_node - 85, n_row, x_node + 85, p_rows[1])
     _write_poly_contact(cell, store, gap_row, tall=True)
     box(cell, LI, x_node - 85, gap_row - 85, store, gap_row + 85)
@@ -199,7 +198,7 @@ def draw_write_driver():
     box(cell, MET1, x_node - 70, p_rows[0], x_node + 70, x_track)
     _write_via(cell, x_node, x_track)
 
-    # y: both strips' end contact, the keeper gate and the y track
+    # y, from both strips' end contact to the keeper gate and the y track
     box(cell, LI, y_node - 85, n_row, y_node + 85, top_row + 85)
     _write_poly_contact(cell, keeper, top_row, tall=True)
     box(cell, LI, keeper, top_row - 85, y_node, top_row + 85)
@@ -207,7 +206,7 @@ def draw_write_driver():
     box(cell, MET1, keeper - 70, top_row, keeper + 70, y_track)
     _write_via(cell, keeper, y_track)
 
-    # clocks: le_n on met2 in the gap, le on met2 under the NMOS contacts
+    # clocks, le_n in the gap and le under the NMOS strip
     le_n_row = p_bottom - 300
     for column in (clock_left, clock_right):
         _write_poly_contact(cell, column, top_row, tall=True)
@@ -225,7 +224,7 @@ def draw_write_driver():
     box(cell, MET1, clock_right - 70, bottom_row, clock_right + 70, le_n_row)
     _write_via(cell, clock_right, le_n_row)
 
-    # d: the data gate's contact is the pin
+    # d pin on the data gate's contact
     _write_poly_contact(cell, data, bottom_row, tall=False)
     _write_mcon(cell, data, bottom_row, 290, 290)
     npc_low, npc_high = bottom_row - 185, bottom_row + 185
@@ -311,7 +310,7 @@ def draw_output_latch():
     _latch_bridge(cell, q_inverter - 75, set_feedback + 75, bar_row, 1705)
     _latch_bridge(cell, reset_feedback - 75, qb_inverter + 75, bar_row, WIDTH - 1705)
 
-    # diffusion contacts: outputs, supplies and the two latch nodes
+    # diffusion contacts
     q_x, supply_x, set_pmos, set_nmos = 1015, 1445, 2395, 1965
     for x in (q_x, supply_x, WIDTH - supply_x, WIDTH - q_x):
         _write_licons(cell, x, p_rows)
@@ -324,7 +323,7 @@ def draw_output_latch():
     for x in (set_pmos, WIDTH - set_pmos):
         _write_licons(cell, x, p_rows[:1])
 
-    # supplies: vss over the NMOS, vdd over the PMOS, taps at both ends
+    # supplies and taps
     for x in (supply_x, WIDTH // 2, WIDTH - supply_x):
         _write_mcon(cell, x, n_rows[0], 320, 260)
         _write_via(cell, x, n_rows[0])
@@ -340,13 +339,13 @@ def draw_output_latch():
         _write_mcon(cell, x, p_rows[0], 260, 320)
         _write_via(cell, x, p_rows[0], upright=True)
 
-    # outputs: li across the gap, met1 down to the bottom edge
+    # outputs, down to the bottom edge
     for x in (q_x, WIDTH - q_x):
         box(cell, LI, x - 85, p_rows[0], x + 85, n_rows[1])
         _write_mcon(cell, x, p_rows[-1], 230, 370)
         box(cell, MET1, x - 85, -height, x + 85, p_rows[-1])
 
-    # inputs: met1 from the top edge, across the NMOS, onto the gate pads in the gap
+    # inputs, from the top edge across the NMOS to their gates in the gap
     for line, column in ((SA_Q_X, set_input), (SA_QB_X, reset_input)):
         _write_poly_contact(cell, column, gap_row, tall=True)
         _write_mcon(cell, column, gap_row, 290, 290)
@@ -354,14 +353,14 @@ def draw_output_latch():
         box(cell, MET1, min(line, column) - 85, gap_row - 145, max(line, column) + 85, gap_row + 145)
     box(cell, NPC, set_input - 185, gap_row - 185, reset_input + 185, gap_row + 185)
 
-    # set_node: across the gap, then on li under the PMOS to the QB side's bar
+    # set_node, on li under the PMOS to the QB side's bar
     box(cell, LI, set_nmos - 85, gap_row - 85, set_nmos + 85, n_rows[1])
     box(cell, LI, set_nmos - 85, gap_row - 85, set_pmos + 85, gap_row + 85)
     box(cell, LI, set_pmos - 85, wire_row - 85, set_pmos + 85, gap_row + 85)
     box(cell, LI, set_pmos - 85, wire_row - 85, WIDTH - 1705 + 85, wire_row + 85)
     box(cell, LI, WIDTH - 1705 - 85, wire_row - 85, WIDTH - 1705 + 85, pad_row)
 
-    # rst_node: across the gap, then on met1 to the Q side's bar
+    # rst_node, on met1 under the PMOS to the Q side's bar
     reset_pmos, reset_nmos = WIDTH - set_pmos, WIDTH - set_nmos
     box(cell, LI, reset_nmos - 85, gap_row - 85, reset_nmos + 85, n_rows[1])
     box(cell, LI, reset_pmos - 85, gap_row - 85, reset_nmos + 85, gap_row + 85)
