@@ -7,10 +7,11 @@ vground vss 0 0
 
 * AMPLIFIER OUTPUTS
 * Both inputs rest high and one falls at a time, as the sense amplifier's
-* outputs do. Each comes from an inv_1 that also drives camp, the amplifier's
-* own output node (latch and reset drains, the far side's latch gates), so
-* the falling edge is about as slow as the amplifier's. Reset first clears
-* the latch, then set and reset each move both outputs.
+* outputs do. Each comes from an inv_1 loaded by camp. The amplifier's other
+* output dips while it decides and slows the latch, which an inverter does
+* not do, so camp is more than the amplifier's own node holds. At 30 fF the latch
+* time is at least the one behind the amplifier's schematic at every corner.
+* Reset first clears the latch, then set and reset each move both outputs.
 vset set_src 0 pwl(0 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0)
 vreset reset_src 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0)
 xset set_src vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1

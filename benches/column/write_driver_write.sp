@@ -8,10 +8,10 @@ vground vss 0 0
 
 * CONTROL
 * Two 10 ns cycles, CLK low first. While CLK is low the bitlines precharge
-* and the data latch is transparent; 5 ns later pre_n rises and le falls,
-* the word line rises 0.3 ns after them and WEN 0.5 ns after them, and both
-* fall 4.9 ns after the cycle's CLK rise. The first cycle writes 0 into a
-* cell holding 1 (BL falls), the second writes 1 back (BLB falls).
+* and the data latch is transparent. At the CLK rise, 5 ns into the cycle,
+* pre_n rises and le falls. The word line rises 0.3 ns later and WEN 0.5 ns
+* later, and both fall 4.9 ns after the CLK rise. The first cycle writes 0
+* into a cell holding 1 (BL falls), the second writes 1 back (BLB falls).
 vpre pre_src 0 pwl(0 0 5n 0 5.1n {vdd} 10.1n {vdd} 10.2n 0 15n 0 15.1n {vdd} 20.1n {vdd} 20.2n 0)
 vle le_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10.1n 0 10.2n {vdd} 15n {vdd} 15.1n 0 20.1n 0 20.2n {vdd})
 vd d_src 0 pwl(0 0 11n 0 11.1n {vdd})
