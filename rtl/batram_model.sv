@@ -16,6 +16,7 @@ module batram_model (
   real wl_to_sae_ns;            // far-end word line to SAE at 50%
   real sae_to_q_ns;             // SAE to Q at 50%
   real bitline_slew_mv_per_ns;  // one extracted column with its column circuits
+  real bitline_onset_ns;        // same column, start of the slew's line after the far-end word line
   real bitline_full_mv;         // same column, once its low bitline is at ground
   real bitline_knee;            // same column, from the time to a deeper split
   real offset_sigma_mv;         // Pelgrom, input pair and latch pair
@@ -38,14 +39,18 @@ module batram_model (
     wl_to_sae_ns           = figure("wl_to_sae_ns");
     sae_to_q_ns            = figure("sae_to_q_ns");
     bitline_slew_mv_per_ns = figure("bitline_slew_mv_per_ns");
+    bitline_onset_ns       = figure("bitline_onset_ns");
     bitline_full_mv        = figure("bitline_full_mv");
     bitline_knee           = figure("bitline_knee");
     offset_sigma_mv        = figure("offset_sigma_mv");
 
     access_ns     = clk_to_wl_ns + wl_to_sae_ns + sae_to_q_ns;
-    // The split runs along the slew and bends onto the full split.
-    split_line_mv = bitline_slew_mv_per_ns * wl_to_sae_ns;
-    split_mv      = split_line_mv / (1.0 + (split_line_mv / bitline_full_mv) ** bitline_knee) ** (1.0 / bitline_knee);
+    // The split runs along the slew from its onset and bends onto the full split.
+    split_line_mv = bitline_slew_mv_per_ns * (wl_to_sae_ns - bitline_onset_ns);
+    if (split_line_mv <= 0.0)
+      split_mv = 0.0;
+    else
+      split_mv = split_line_mv / (1.0 + (split_line_mv / bitline_full_mv) ** bitline_knee) ** (1.0 / bitline_knee);
     margin_mv     = split_mv - 6.0 * offset_sigma_mv;
   end
 

@@ -7,11 +7,10 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# ESTIMATED WIRE LOADS
-# Column-wide control lines run the width of the drawn array (16 cells of
-# 6.0 um) and wlen runs the height of the decoder, as tall as the array with
-# its tap rows (19.5 um), at 0.2 fF/um.
-ACROSS_FF = 0.2 * COLUMNS * 6.0
+# ESTIMATED WIRE LOAD
+# wlen runs the height of the decoder, as tall as the array with its tap rows
+# (19.5 um), at 0.2 fF/um. The column-wide lines (le, le_n, wen, sae) are
+# drawn across the column circuits, whose extractions carry them.
 DOWN_FF = 0.2 * 19.5
 
 BLOCKS = ["sram_core", "row_decoder", "control", "sense_timer",
@@ -47,9 +46,7 @@ def netlist():
         lines.append(f"xsense{column} bl{column} blb{column} sae saq{column} saqb{column} vdd vss sense_amp")
         lines.append(f"xout{column} saq{column} saqb{column} q{column} qb{column} vdd vss output_latch")
 
-    lines += ["", "* WIRE LOADS (estimated)"]
-    for net in ["le", "le_n", "wen", "sae"]:
-        lines.append(f"c{net} {net} vss {ACROSS_FF:.2f}f")
+    lines += ["", "* WIRE LOAD (estimated)"]
     lines.append(f"cwlen wlen vss {DOWN_FF:.2f}f")
     lines += [".ends batram", ""]
     return "\n".join(lines)

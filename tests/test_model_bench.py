@@ -204,6 +204,15 @@ def test_nonpositive_block_result_fails():
         parse_args(text)
 
 
+def test_onset_may_be_negative():
+    values = read_args(CASES / "model_args_good.args")
+    assert values["bitline_onset_ns"] == pytest.approx(-0.0052)
+
+
+def test_split_is_zero_before_the_onset():
+    assert predicted_split_mv(9000.0, 1800.0, 3.4, -0.01) == 0.0
+
+
 # BLOCK RUN OUTPUT
 def test_garbled_block_figure_fails():
     with pytest.raises(BlockResultError, match="wl_to_sae_ns is nan, not a finite number"):

@@ -2,8 +2,9 @@ import math
 import re
 from pathlib import Path
 
-PLUSARGS = ["clk_to_wl_ns", "wl_to_sae_ns", "sae_to_q_ns",
-            "bitline_slew_mv_per_ns", "bitline_full_mv", "bitline_knee", "offset_sigma_mv"]
+PLUSARGS = ["clk_to_wl_ns", "wl_to_sae_ns", "sae_to_q_ns", "bitline_slew_mv_per_ns",
+            "bitline_onset_ns", "bitline_full_mv", "bitline_knee", "offset_sigma_mv"]
+SIGNED = {"bitline_onset_ns"}       # the line may start before the far-end word line's 50%
 AGREEMENT_PCT = 15.0
 SPLIT_AGREEMENT_PCT = 15.0
 
@@ -46,7 +47,7 @@ def require(figures, names, source):
 
 # BLOCK RESULTS
 # model.args holds one plusarg a line, +name=value. Every one of them must be
-# there exactly once, and each must be a positive number.
+# there exactly once, and each but the onset must be a positive number.
 def parse_args(text, source="model.args"):
     values = {}
     for count, line in enumerate(text.splitlines(), start=1):
@@ -65,7 +66,7 @@ def parse_args(text, source="model.args"):
     if missing:
         raise BlockResultError(f"{source}: block result missing for {', '.join(missing)}")
     for name, value in values.items():
-        if value <= 0:
+        if value <= 0 and name not in SIGNED:
             raise BlockResultError(f"{source}: {name} = {value} is not positive")
     return values
 
@@ -111,19 +112,22 @@ def split_agrees(model_mv, transistor_mv, limit=SPLIT_AGREEMENT_PCT):
 
 
 # BITLINE DISCHARGE
-# The split follows the straight line of the fitted slew and bends onto the
-# full split, reached once the low bitline is at ground. The knee sets how
-# sharply it bends. This is the equation of rtl/batram_model.sv.
+# The split follows the straight line of the fitted slew from the line's own
+# start (the onset) and bends onto the full split, reached once the low
+# bitline is at ground. The knee sets how sharply it bends. time_ns runs from
+# the onset. This is the equation of rtl/batram_model.sv.
 def predicted_split_mv(slew_mv_per_ns, full_mv, knee, time_ns):
     positive(slew_mv_per_ns, "bitline slew (mV/ns)")
     positive(full_mv, "full split (mV)")
     positive(knee, "knee")
+    if time_ns <= 0:
+        return 0.0
     line_mv = slew_mv_per_ns * time_ns
     return line_mv / (1.0 + (line_mv / full_mv) ** knee) ** (1.0 / knee)
 
 
 def discharge_knee(slew_mv_per_ns, full_mv, deep_mv, deep_ns):
-    """Knee that puts the split at deep_mv deep_ns after the word line."""
+    """Knee that puts the split at deep_mv deep_ns after the onset."""
     positive(slew_mv_per_ns, "bitline slew (mV/ns)")
     positive(deep_mv, "deep split (mV)")
     positive(deep_ns, "time to the deep split (ns)")
@@ -135,7 +139,7 @@ def discharge_knee(slew_mv_per_ns, full_mv, deep_mv, deep_ns):
     low, high = 1e-2, 1e2
     reach = [predicted_split_mv(slew_mv_per_ns, full_mv, knee, deep_ns) for knee in (low, high)]
     if not reach[0] < deep_mv < reach[1]:
-        raise BlockResultError(f"no knee puts the split at {deep_mv:g} mV {deep_ns:g} ns after the word line, "
+        raise BlockResultError(f"no knee puts the split at {deep_mv:g} mV {deep_ns:g} ns after the onset, "
                                f"with a slew of {slew_mv_per_ns:g} mV/ns and a full split of {full_mv:g} mV")
     for _ in range(200):
         knee = math.sqrt(low * high)

@@ -52,11 +52,14 @@ meas tran deep_at when split=$&deep rise=1
 meas tran full_early find split at=3.2n
 meas tran full_late find split at=3.45n
 if word_at > 0 and from_at > word_at and to_at > from_at and deep_at > to_at and abs(full_late - full_early) < 0.005 * supply
-  let bitline_slew_mv_per_ns = (to - from) / (to_at - from_at) * 1e3 / 1e9
+  let slope = (to - from) / (to_at - from_at)
+  let bitline_slew_mv_per_ns = slope * 1e3 / 1e9
+  let bitline_onset_ns = (from_at - from / slope - word_at) * 1e9
   let bitline_deep_mv = deep * 1e3
   let bitline_deep_ns = (deep_at - word_at) * 1e9
   let bitline_full_mv = full_late * 1e3
   echo "bitline_slew_mv_per_ns = $&bitline_slew_mv_per_ns"
+  echo "bitline_onset_ns = $&bitline_onset_ns"
   echo "bitline_deep_mv = $&bitline_deep_mv"
   echo "bitline_deep_ns = $&bitline_deep_ns"
   echo "bitline_full_mv = $&bitline_full_mv"

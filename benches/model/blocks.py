@@ -21,12 +21,14 @@ KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
              "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_1"]
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# The split is fitted between 10% and 30% of VDD, before the access device
-# leaves saturation. The knee comes from the time to 70% of VDD, among the
-# splits that SAE sees (68 to 83% of VDD over the corners).
-SLEW_FROM = 0.1
-SLEW_TO = 0.3
-SPLIT_DEEP = 0.7
+# The split is fitted between 30% and 60% of VDD, where the word line is up
+# and the cell current at its peak; below that the current still rises with
+# the word line. The line starts where it crosses zero (the onset), and the
+# knee comes from the time to 90% of VDD, next to the splits that SAE sees
+# (91 to 96% of VDD over the corners).
+SLEW_FROM = 0.3
+SLEW_TO = 0.6
+SPLIT_DEEP = 0.9
 
 # Figures of the block runs that the model does not take
 BLOCK_FIGURES = ["sae_rise_ps", "sae_feed_rise_ps", "timer_stage_ns",
@@ -246,13 +248,13 @@ def bitline_slew(folder):
                                     "FALLING": "bl0", "HOLDING": "blb0",
                                     "FROM": SLEW_FROM, "TO": SLEW_TO, "DEEP": SPLIT_DEEP})
     figures = simulate(folder, "bitline_slew", deck,
-                       ["bitline_slew_mv_per_ns", "bitline_full_mv", "bitline_deep_mv",
-                        "bitline_deep_ns"])
+                       ["bitline_slew_mv_per_ns", "bitline_onset_ns", "bitline_full_mv",
+                        "bitline_deep_mv", "bitline_deep_ns"])
     try:
         figures["bitline_knee"] = discharge_knee(figures["bitline_slew_mv_per_ns"],
                                                  figures["bitline_full_mv"],
                                                  figures["bitline_deep_mv"],
-                                                 figures["bitline_deep_ns"])
+                                                 figures["bitline_deep_ns"] - figures["bitline_onset_ns"])
     except BlockResultError as error:
         raise SimulationError(f"bitline_slew: {error}; see {folder / 'bitline_slew.log'}") from None
     return figures
@@ -429,7 +431,8 @@ def run_blocks():
     figures.update(word_line_to_sae(folder))
     figures.update(bitline_slew(folder))
     split = predicted_split_mv(figures["bitline_slew_mv_per_ns"], figures["bitline_full_mv"],
-                               figures["bitline_knee"], figures["wl_to_sae_ns"])
+                               figures["bitline_knee"],
+                               figures["wl_to_sae_ns"] - figures["bitline_onset_ns"])
     figures["sae_start_split_mv"] = split
     figures.update(sae_to_q(folder, split))
     figures.update(offset_sigma())
