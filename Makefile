@@ -62,9 +62,10 @@ layout: $(VENV)/bin/pytest
 	$(VENV)/bin/python layout/sram_core.py $(BUILD)/layout/sram_core.gds
 	$(VENV)/bin/python layout/column.py $(BUILD)/layout
 
-# The committed picture; KLayout's Python module is in $(PYTHON_EXE).
+# The committed pictures; KLayout's Python module is in $(PYTHON_EXE).
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/layout/sram_core.gds doc/sram_core.png
+	$(PYTHON_EXE) layout/plot_column.py $(BUILD)/layout doc/column_stack.png
 
 # MAIN JOB: the BIST on the whole macro at typical
 bist: $(BUILD)/rtl/bist_cosim.so

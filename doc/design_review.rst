@@ -6,6 +6,9 @@ that the plan failed, with its severity, the fix now in the design and the test
 or run that shows the fix. A second reading of the plan, also without
 simulation, gave cases A1 and A2. Findings 8 to 12 come from a reading of the
 plan together with the first cut's netlists, decks and read waveforms.
+Findings 13 to 16 come from a reading of the landed macro as a whole, and 17
+to 21 from a reading of the plan for the drawn periphery, the whole macro and
+the later views.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +178,110 @@ plan together with the first cut's netlists, decks and read waveforms.
      - ``bist_rtl`` at tt in CI, whose command runs
        ``benches/model/blocks.py`` in its own run folder before the BIST;
        the logic fault ``bist_ignores_qb`` is caught by it.
+   * - 13
+     - The far-end dummy word line carried 16 access gates where a real word
+       line carries 32, so it fell sooner than wl15, and the precharge gap
+       and the timer's start were taken from a lighter line.
+     - medium
+     - The dummy carries 32 access gates, 16 beside a high and 16 beside a
+       low storage node, and the extracted wire of a word line
+       (``row_decoder``). The read bench measures CLK to word line and the
+       precharge gap on wl15 of the extracted core as well as on the dummy,
+       and the smaller gap is the figure.
+     - ``read`` bench at every corner in CI: row ``precharge_gap`` and the
+       figures ``wl_ns`` (dummy) and ``wl15_ns``. The dummy now reaches 50%
+       5 to 7 ps after wl15 at every corner (``doc/notes/sense_timer.md``).
+   * - 14
+     - The tracking node of the sense timer carried a few fF, so the stage
+       followed logic delay (within 3% of CLK to word line, normalised to tt)
+       and not the cell's bitline slew.
+     - medium
+     - The tracking node carries a replica bitline of 16 off access devices,
+       so its discharge through the access-sized and pull-down-sized series
+       pair sets the stage's delay (``sense_timer``).
+     - ``model`` bench at every corner in CI prints ``timer_stage_ns``,
+       ``wl_to_sae_ns`` and ``bitline_slew_mv_per_ns``; the tracking table in
+       the datasheet is normalised to tt from the CI run.
+   * - 15
+     - The amplifier's kick leaves the selected cell's high node facing the
+       kicked bitline for the rest of the CLK-high phase, like a weak write,
+       at fastn_hot where the cell writes most easily, and no bench looked at
+       it.
+     - medium
+     - Two project rows share the level L = 950 mV: the lowest high bitline
+       between SAE and the CLK fall at least L at every corner, and the
+       write trip at fastn_hot, mean plus four sigma over 50 samples, at
+       most L less 100 mV. The landed amplifier meets both, so its input
+       pair was not resized (``doc/notes/read_access.md``).
+     - Rows ``kickback_level`` (``read`` bench, every corner) and
+       ``write_trip_fast_mean`` and ``write_trip_fast_sigma`` with the goal
+       ``write_trip_fast`` (``write_trip`` bench, 50 samples at fastn_hot),
+       in CI.
+   * - 16
+     - The model's split was the slew times the time from the word line, a
+       straight line through a discharge that saturates, 21 to 34% above the
+       transistors, and nothing compared it.
+     - medium
+     - The split runs along the slew from the line's own onset and bends onto
+       the full split that the column run measures, with its knee fitted to
+       the time to 90% of VDD. The SAE-to-Q run starts from that split.
+     - Row ``model_split`` (``split_error_pct`` at most 15% at every corner)
+       in CI, and the equation's pytest cases in
+       ``tests/test_model_bench.py`` (``doc/notes/model.md``).
+   * - 17
+     - An offset row of at most 1 mV fails on a clean amplifier, because the
+       output latch's input loading alone pulls the search up to 2.3 mV
+       toward the held value, and a one-row D-A-B-B-A-D layout gives A and B
+       unequal drain diffusion.
+     - medium
+     - The row holds the layout's own offset: the extracted amplifier's less
+       the schematic's, each the mean of a search with the latch holding 1
+       and one holding 0, with no mismatch. The input pair and the latch NMOS
+       pair are each a two-row common centroid with dummies, and the whole
+       cell is drawn as a mirror image about its middle.
+     - Row ``sense_amp_layout_offset`` in ``signoff/column.toml`` at every
+       corner in CI, and the layout fault ``sense_amp_drain_detour`` (one
+       input drain taken the long way round on met1), which passes LVS and
+       is caught by that row (``doc/notes/sense_amp_layout.md``).
+   * - 18
+     - A circuit fault that patches a schematic alone stops reaching any
+       simulation once its block is drawn: either the extraction of the
+       unchanged layout is simulated, or LVS fails.
+     - medium
+     - ``write_driver_wrong_bitline`` patches ``cells/write_driver.spice`` and
+       ``layout/column.py`` together, with ``build = "make layout"``, so LVS
+       matches and the extraction carries the swap. ``sense_clocked_by_clk``
+       patches the macro netlist's generator and ``sae_driver_long_channel``
+       the control block, neither of which is drawn yet, so both still reach
+       the simulation as they are. They move with their blocks when the
+       whole macro is drawn, which is not built yet.
+     - All six faults in CI: the write driver fault caught by
+       ``read_energy`` at tt on the extracted driver
+       (``doc/notes/column_layout.md``).
+   * - 19
+     - The model bench's Pelgrom estimate stops unless each matched pair is
+       exactly two NMOS, so a fingered amplifier with dummies stops the model
+       bench and ``bist_rtl``.
+     - medium
+     - The estimate groups NMOS by gate and channel nets, drops devices whose
+       gate is on a supply, and sums W x L on each side.
+     - ``tests/test_model_bench.py``: a fingered pair with dummies gives the
+       same sigma as the schematic pair, and unequal sides are refused. The
+       ``model`` bench in CI reads the extracted amplifier.
+   * - 20
+     - A Liberty check and the 64 x 4 march's corner BIST runs in CI would
+       break its time budget.
+     - medium
+     - Both are to be make targets whose results are recorded, with the
+       64 x 4 mode's read bench at every corner and its BIST at tt in CI.
+     - Not built yet: the macro has no Liberty view and no 64 x 4 mode.
+   * - 21
+     - A read word-line pulse cannot end before the kick, and with a pulsed
+       word line the read bench's falling gap would be taken on reads, where
+       the word line is already low at the CLK fall.
+     - medium
+     - The word line is not pulsed on reads, so it is still high at every
+       CLK fall and the falling gap is taken on the timed reads. The level-L
+       rows (finding 15) stand whatever the timing.
+     - Rows ``kickback_level`` and ``precharge_gap`` and the goal
+       ``write_trip_fast`` in CI.

@@ -49,7 +49,7 @@ def main():
     view.zoom_box(db.DBox(-0.5, y - 0.5, COLUMNS * 6.0 + 0.5, 4.0))
 
     target.parent.mkdir(parents=True, exist_ok=True)
-    width = 700
+    width = 450
     view.save_image(str(target), width, int(width * (4.5 - y) / (COLUMNS * 6.0 + 1.0)))
 
 

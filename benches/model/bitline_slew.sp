@@ -38,19 +38,19 @@ let split = v(@HOLDING@) - v(@FALLING@)
 let half = supply / 2
 let from = @FROM@ * supply
 let to = @TO@ * supply
-let deep = @DEEP@ * supply
 let full_late = -1
 let full_early = -1
 let word_at = -1
 let from_at = -1
 let to_at = -1
 let deep_at = -1
+meas tran full_early find split at=3.2n
+meas tran full_late find split at=3.45n
+let deep = @DEEP@ * full_late
 meas tran word_at when v(@WORD_LINE@)=$&half rise=1
 meas tran from_at when split=$&from rise=1
 meas tran to_at when split=$&to rise=1
 meas tran deep_at when split=$&deep rise=1
-meas tran full_early find split at=3.2n
-meas tran full_late find split at=3.45n
 if word_at > 0 and from_at > word_at and to_at > from_at and deep_at > to_at and abs(full_late - full_early) < 0.005 * supply
   let slope = (to - from) / (to_at - from_at)
   let bitline_slew_mv_per_ns = slope * 1e3 / 1e9
@@ -64,7 +64,7 @@ if word_at > 0 and from_at > word_at and to_at > from_at and deep_at > to_at and
   echo "bitline_deep_ns = $&bitline_deep_ns"
   echo "bitline_full_mv = $&bitline_full_mv"
 else
-  echo "bitline_slew: the split did not pass @FROM@, @TO@ and @DEEP@ of VDD after the word line and settle"
+  echo "bitline_slew: the split did not pass @FROM@ and @TO@ of VDD and @DEEP@ of its full split after the word line, and settle"
 end
 .endc
 .end

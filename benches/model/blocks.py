@@ -23,12 +23,13 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The split is fitted between 30% and 60% of VDD, where the word line is up
 # and the cell current at its peak; below that the current still rises with
-# the word line. The line starts where it crosses zero (the onset), and the
-# knee comes from the time to 90% of VDD, next to the splits that SAE sees
-# (91 to 96% of VDD over the corners).
+# the word line. The line starts where it crosses zero (the onset). The knee
+# comes from the time to 85% of the full split, which the drawn column holds
+# below VDD because BLB follows BL down through their coupling, next to the
+# splits that SAE sees (80 to 88% of the full split over the corners).
 SLEW_FROM = 0.3
 SLEW_TO = 0.6
-SPLIT_DEEP = 0.9
+SPLIT_DEEP = 0.85
 
 # Figures of the block runs that the model does not take
 BLOCK_FIGURES = ["sae_rise_ps", "sae_feed_rise_ps", "timer_stage_ns",
