@@ -16,7 +16,9 @@ Poly runs in two horizontal tracks. Each track carries the access gate of one ha
 | vdd | met1, 1.82 um | down the middle of each column, joined by a met2 rail in the precharge row |
 | q, qb | li | inside the cell |
 
-Odd rows are mirrored, so neighbouring rows share the vss, vdd and bitline contacts on their common edge. The bitline contacts are placed with the array (cell bitline_contact), once for each pair of rows, rather than in the cell.
+Alternate rows are mirrored, so neighbouring rows share the vss, vdd and bitline contacts on their common edge. The bitline contacts are placed with the array (cell bitline_contact), once for each pair of rows, rather than in the cell.
+
+An unmirrored row has its bl contact on its top edge and its blb contact on its bottom edge. A group of n rows between tap rows has n + 1 edges, an odd number, so one bitline gets one contact more than the other in every group. With all three groups alike, bl had 8 contacts and blb 11, and blb carried three more drain junctions. The middle group of 8 rows now starts with a mirrored row, which turns its surplus to bl: bl has 9 contacts and blb 10 in every column (counted in the GDS from `make layout`). The one left over follows from the 19 edges and cannot be balanced without a row more or less. `signoff run signoff/core.toml` passed after the change, with word line to a 100 mV split at 0.009 to 0.065 ns as before.
 
 The wide cell makes the bitlines short and the word lines long. A bitline crosses 16.8 um of array and a word line 96.0 um.
 
@@ -63,7 +65,7 @@ In the extracted netlist the storage nodes of the cell in row R and column C are
 
 ## Layout fault
 
-tests/faults/core_bitline_contact_missing.patch leaves out the bitline contact that rows 8 and 9 of column 5 share. In a copy of the project, after `make layout`, `signoff run signoff/core.toml --only lvs` failed with "port bl5 lacks 2 nfet_01v8 source/drain", and the unpatched script passed.
+tests/faults/core_bitline_contact_missing.patch leaves out the bl contact that rows 7 and 8 of column 5 share (rows 8 and 9 before the middle group was mirrored, when that edge held bl). In a copy of the project, after `make layout`, `signoff run signoff/core.toml --only lvs` failed with "port bl5 lacks 2 nfet_01v8 source/drain", and the unpatched script passed. The patch was rewritten for the mirrored middle group, and `signoff run signoff/core.toml` catches it again (faults 1 of 1).
 
 ## Design failures
 

@@ -1,16 +1,17 @@
 # Real-number model and its bench
 
 rtl/batram_model.sv is a read model of the macro in SystemVerilog reals. It
-takes seven block figures as plusargs and computes, once:
+takes eight block figures as plusargs and computes, once:
 
     access_ns     = clk_to_wl_ns + wl_to_sae_ns + sae_to_q_ns
-    split_line_mv = bitline_slew_mv_per_ns * wl_to_sae_ns
+    split_line_mv = bitline_slew_mv_per_ns * (wl_to_sae_ns - bitline_onset_ns)
     split_mv      = split_line_mv / (1 + (split_line_mv / bitline_full_mv) ^ bitline_knee) ^ (1 / bitline_knee)
     margin_mv     = split_mv - 6 * offset_sigma_mv
 
-The split starts along the bitline's slew and saturates at bitline_full_mv,
-the split once the low bitline has reached ground. The knee sets how sharply
-it bends from one to the other.
+The split starts along the bitline's slew from the onset, where the slew's
+straight line crosses zero, and saturates at bitline_full_mv, the split once
+the low bitline has reached ground. The knee sets how sharply it bends from
+one to the other. A split line at or below zero gives no split.
 
 Writes land at the CLK rise. A read puts the addressed word on Q, and its
 complement on QB, access_ns after the rise, or X on both where the margin is
@@ -29,7 +30,7 @@ own block runs.
 |---|---|---|
 | clk_to_wl_ns | clock_to_word_line.sp | the macro without its output latches; CLK at 50% to the far-end dummy word line at 50% |
 | wl_to_sae_ns, sae_rise_ps, timer_stage_ns | word_line_to_sae.sp | control, timer and decoder with the 16 sense amplifiers on SAE; far-end word line (wl_far) at 50% to SAE at 50%, SAE's 10% to 90% time, and wl_far at 50% to the timer output (tmr) at its first 50% crossing |
-| bitline_slew_mv_per_ns, bitline_full_mv, bitline_knee | bitline_slew.sp | the extracted core, the row decoder with its latches open on row 15, and the write driver and sense amplifier of column 0; the decoder's word-line enable rises, the split is fitted between 10% and 30% of VDD, the full split is read near the end of the run, and the knee is solved from the time from wl_far at 50% to a split of 70% of VDD (bitline_deep_ns) |
+| bitline_slew_mv_per_ns, bitline_onset_ns, bitline_full_mv, bitline_knee | bitline_slew.sp | the extracted core, the row decoder with its latches open on row 15, and the write driver and sense amplifier of column 0; the decoder's word-line enable rises, the split is fitted between 30% and 60% of VDD, the onset is where that line crosses zero (from wl_far at 50%, and it may be negative), the full split is read near the end of the run, and the knee is solved from the time from the onset to a split of 85% of the full split (bitline_deep_ns, from wl_far at 50%) |
 | sae_to_q_ns, sae_feed_rise_ps | sae_to_q.sp | the extracted core and all 16 columns, each pair started at the model's split (sae_start_split_mv), with SAE made by the macro's control and sense timer from kit-buffered CLK and far-end word line; SAE at 50% to the last of the 32 Q and QB crossings |
 | offset_sigma_mv | none | Pelgrom estimate, below |
 
@@ -220,11 +221,46 @@ are still in the remainder. The SAE-to-Q run now starts from the smaller
 split, and sae_to_q_ns moved by less than 1 ps. The slew itself fell by 3 to
 7% with the decoder's driver (tt 9115 to 8521 mV/ns).
 
+### Onset
+
+Two later changes broke that fit. The dummy word line got its 32 access gates
+and now reaches 50% after wl15, so the split has already started at the
+time the model counts from, and the column circuits were drawn, whose
+extraction couples BLB to BL and holds the full split at 81 to 90% of VDD.
+On the model bench (`signoff sim signoff/batram.toml model --corner
+tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 3`) the straight line from wl_far
+at 50% first passed under the split at 70% of VDD at ff_cold, so no knee
+fitted, and with the line's start moved to its own zero crossing it passed
+under it at tt too. The column run, written out at tt, shows why: from 10%
+to 30% of VDD the word line is still rising and the slew is 8.3 mV/ps, and
+from 30% to 70% it is 9.4 mV/ps. A line fitted low in the discharge lies
+under the rest of it.
+
+The split is now fitted between 30% and 60% of VDD, where the word line is up
+and the cell current at its peak, and the model's line starts at that line's
+own zero crossing, bitline_onset_ns after wl_far at 50% (the onset that the
+design review's finding 29 asks for). With the drawn column circuits the
+split never reaches 90% of VDD at ff_cold and fastn_hot, so the knee is
+solved at 85% of the full split, next to the splits at SAE (80 to 88% of the
+full split). Same command, column circuits drawn:
+
+| Corner | Slew (mV/ns) | Onset (ns) | Full split (mV) | Knee | Model split (mV) | Transistor split (mV) | split_error_pct | access_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6461 | 0.028 | 1627 | 6.25 | 1403.3 | 1394.2 | 0.65 | 0.58 |
+| ss_hot | 3578 | 0.041 | 1471 | 5.67 | 1163.2 | 1176.1 | 1.10 | 0.04 |
+| ff_cold | 10532 | 0.016 | 1779 | 6.95 | 1616.1 | 1575.1 | 2.61 | 0.68 |
+| fastn_hot | 4920 | 0.030 | 1456 | 5.72 | 1240.7 | 1239.5 | 0.10 | 0.44 |
+| slown_cold | 4733 | 0.045 | 1470 | 7.25 | 1285.1 | 1293.3 | 0.63 | 0.99 |
+
+The model's own access at ss_hot is 1.681 ns, against 2.05 ns.
+
 ## Timer figures
 
-The sense timer's delay and the cell's bitline slew, for the tracking table.
-Model bench after the change, `signoff sim signoff/batram.toml model --corner
-tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 2`:
+The sense timer's delay and the cell's bitline slew, for the tracking table,
+before the timer got its replica bitline (Sense timer and dummy word line) and
+before the column circuits were drawn. Model bench, `signoff sim
+signoff/batram.toml model --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j
+2`:
 
 | Corner | timer_stage_ns | wl_to_sae_ns | bitline_slew_mv_per_ns | Timer / tt | Slew / tt |
 |---|---|---|---|---|---|

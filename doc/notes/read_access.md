@@ -57,4 +57,24 @@ Read energy at tt rose from 5.37 to 5.77 pJ with the larger drivers, against 8 p
 
 ## Kickback
 
-When SAE rises, the tail of every sense amplifier pulls its input pair's sources to ground, and the gate charge of the 4/0.5 um input devices is taken from the bitlines. The high bitline of a column then falls by 0.51 to 0.73 V before the CLK fall, more than the 0.45 V that the plan expected, because the extracted bitline carries only 4.5 fF of wire. The kick comes after the decision has started with a split of more than 1 V, and it is mostly common mode. It also lowers the bitline on the selected cell's high side, much like a weak write, but the lowest high bitline (1.25 V at ff_cold) stays far above the write trip (0.57 to 0.86 V at the corners and crossings), and every word read back.
+When SAE rises, the tail of every sense amplifier pulls its input pair's sources to ground, and the gate charge of the 4/0.5 um input devices is taken from the bitlines. The high bitline of a column then falls by 0.51 to 0.73 V before the CLK fall (extracted core, schematic column circuits), more than the 0.45 V that the plan expected, because the extracted bitline carries only 4.5 fF of wire. The kick comes after the decision has started with a split of more than 1 V, and it is mostly common mode. With the word line still high, though, the selected cell's high node faces the kicked bitline for the rest of the CLK-high phase, like a weak write.
+
+An earlier version of this note gave the lowest high bitline as 1.25 V at ff_cold. That was the lowest kick's level at the corner with the highest supply. The lowest level is at fastn_hot, where the supply is 1.62 V and the cell also writes most easily: 1.051 V in the read bench at fastn_hot with the schematic column circuits (`signoff sim signoff/batram.toml read --corner fastn_hot,ss_hot -j 2`, after the bench learned to print high_bitline_min_mv).
+
+Two project rows now hold this case with one level, L = 950 mV:
+
+| Row | Figure | Bound |
+|---|---|---|
+| kickback_level | lowest high bitline between SAE at 10% and the CLK fall, every column, both timed reads, every corner | at least L |
+| write_trip_fast_mean, write_trip_fast_sigma, goal write_trip_fast | write trip on BL at fastn_hot (1.62 V, 125 C), mean plus four sigma over 50 samples | at most L less 100 mV (850 mV) |
+
+The write trip at fastn_hot was 689.2 mV mean with a sigma of 26.3 mV, so mean plus four sigma is 794 mV (`signoff sim signoff/batram.toml write_trip --corner fastn_hot --samples 50 --at temp=125`). L sits between that figure plus 100 mV and the lowest high bitline. The landed amplifier meets both rows, so the input pair was not made smaller.
+
+Lowest high bitline on the macro after the dummy word line got its 32 gates, the timer its replica bitline and the column circuits their layouts (`signoff sim signoff/batram.toml read`, each corner):
+
+| Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
+|---|---|---|---|---|---|
+| Lowest high bitline (mV) | 1155 | 1060 | 1241 | 1023 | 1099 |
+| Kickback (mV) | 521 | 467 | 584 | 482 | 411 |
+
+The kick is smaller on the drawn column circuits, because their wiring adds to the bitline, but the lowest level at fastn_hot fell from 1051 to 1023 mV, because BLB follows BL down through their coupling in the drawn sense amplifier before SAE (Sense amplifier layout, Coupling between the bitlines).

@@ -64,9 +64,29 @@ Layout offset at every corner, from `signoff run <scratch> --only spec,faults -j
 | fastn_hot | -1.1914 / 1.0742 | -1.2305 / 1.2305 | 0.0586 | 9.2187 |
 | slown_cold | -0.8398 / 0.9180 | -0.8008 / 0.8008 | 0.0391 | 6.6602 |
 
-The output latch has no layout yet, so sign-off reports the row as met on the output latch's schematic and holds the row itself open until the latch is drawn. The amplifier is the extracted one in every figure above.
+The output latch had no layout yet when these figures were taken, so the latch in them is its schematic. The amplifier is the extracted one in every figure above. signoff/column.toml now holds the row with all three column circuits drawn.
 
 The planted fault sense_amp_drain_detour takes the upper bl input drain the long way round on met1 (up, across and down beside the dummy) instead of straight down on li. It changes no connection. With the patch applied, `signoff run <scratch> --only drc,lvs` passes, and the row reads 6.7 to 9.7 mV (last column), so the fault is caught at every corner.
+
+## Drawn against schematic
+
+The offset bench of the macro configuration now samples the extracted amplifier (`signoff sim signoff/batram.toml offset --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 4`, 30 samples a corner). The schematic figures are those of the Sense amplifier note.
+
+| Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
+|---|---|---|---|---|---|
+| Offset sigma, drawn (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
+| Offset sigma, schematic (mV) | 7.55 | 7.48 | 7.24 | 7.94 | 6.82 |
+| Decision, drawn (ps, mean) | 217 | 364 | 136 | 268 | 292 |
+| Decision, schematic (ps) | 154 | 256 | 95 | 190 | 211 |
+| Energy a read with latch and outputs, drawn (fJ, mean) | 265 | 213 | 315 | 210 | 209 |
+
+The sigma is 8 to 18% higher. Each side is now two fingers, and the kit scales a device's threshold mismatch by a factor of its own width, so a 2 um finger draws more than half of a 4 um device would (about 13% more for the whole amplifier, Real-number model and its bench, Drawn amplifier). The row holds with 1.07 mV to spare at fastn_hot.
+
+The drawn amplifier decides about 40% later and takes about 35% more energy. Its extraction puts 6.5 fF of wiring on each output (sa_q_n, sa_qb_n), 4.3 fF on each internal node and 3.8 fF on the tail, all of which swing rail to rail on every read, against a few fF of junction on the schematic. The crossing bands and the lines that run the full height of each band are most of it.
+
+## Coupling between the bitlines
+
+bl and blb pass each other in the upper crossing band, and the extraction has 2.38 fF directly between them. On a read, BLB then follows BL down: in the model bench's column run at ff_cold the high bitline fell from 2.04 to 1.78 V while the low one went to ground (`signoff sim signoff/batram.toml model --corner ff_cold`, its bitline_slew deck rerun with both bitlines written out). That takes about 13% off the split and its slew, and with the amplifier's own bitline wiring the column's slew fell by about a third (6461 against 9570 mV/ns at tt). No row is near its limit because of it, since the split at SAE is still over 1.1 V. When the amplifier is sized down to the offset row for a smaller split, the bitline crossing should be drawn with less coupling, for example with the tracks apart or a shield that both nets see alike.
 
 ## Height
 
