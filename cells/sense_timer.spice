@@ -7,7 +7,7 @@
 * its gate, so the stage fires on reads only.
 
 * TRACKING STAGE
-xt1p t1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharges the replica bitline after the word line falls
+xt1p t1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges the replica bitline, as a bitline's precharge device
 xt1a t1 in t1m vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.0662 pd=1.84 ps=1.47 $ as the cell access device
 xt1d t1m rd vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.105 as=0.29 pd=2.21 ps=2.58 $ as the cell pull-down, on while rd is high
 

@@ -39,3 +39,7 @@ The stage discharges t1 to the inverter's threshold, a fixed fraction of VDD, so
 | slown_cold | 1.336 | 1.269 | 1.365 | 1.229 |
 
 The stage follows VDD / slew within 1% at ff_cold and within 4 to 9% elsewhere. Word line to SAE also holds the SAE gate and driver, about 0.1 ns of logic at tt, which follow logic delay, so it tracks less closely (10% short at ss_hot). The split at SAE therefore still spreads over the corners, from 1174 mV at ss_hot to 1591 mV at ff_cold on the read bench, but every split is far above what the sense margin needs.
+
+## Design failures
+
+**Operating point of the BIST deck at ff_cold.** The first replica kept the stage's 0.42/0.15 um precharge PMOS. In the first CI run with the replica, the BIST at ff_cold ran out of its 35 minutes: its log held only the initial operating point, written 21 minutes after the start. On a copy of that deck cut to 0.2 ns, ngspice's dynamic and true gmin stepping both failed and only source stepping found the operating point (3803 iterations against 1384 without the replica). During gmin stepping every junction of the 16 replica devices puts its gmin on t1, which a 0.42 um PMOS could not hold up, so the timer output and the control block behind it started from the other state, and in the BIST deck the Q outputs feed back through the BIST into the macro's inputs. With the precharge PMOS at 0.84/0.15 um, the size of a bitline's own precharge device, dynamic gmin stepping completed in 1760 iterations on the same copy. The operating point is the same, t1 at VDD and tmr low.
