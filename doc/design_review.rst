@@ -189,8 +189,9 @@ the later views.
        precharge gap on wl15 of the extracted core as well as on the dummy,
        and the smaller gap is the figure.
      - ``read`` bench at every corner in CI: row ``precharge_gap`` and the
-       figures ``wl_ns`` (dummy) and ``wl15_ns``. The dummy now reaches 50%
-       4 to 7 ps after wl15 at every corner (``doc/notes/sense_timer.md``).
+       figures ``wl_ns`` (dummy) and ``wl15_ns``. In the CI run the dummy
+       reaches 50% 5 to 8 ps after wl15 at every corner and the gap is 110
+       ps at ff_cold, the least (``doc/notes/sense_timer.md``).
    * - 14
      - The tracking node of the sense timer carried a few fF, so the stage
        followed logic delay (within 3% of CLK to word line, normalised to tt)

@@ -4,21 +4,22 @@ Batram is a 16-word by 16-bit single-port 6T SRAM macro in SKY130. It samples
 the address, data and WRITE at the rising edge of CLK, precharges while CLK is
 low, and holds the last read word on Q and QB until the next read.
 
-The bitcell array with its precharge and equalize row is drawn, and the macro
-benches simulate its C-only extraction. The decoder, control, timer, write
-drivers, sense amplifiers and output latches are transistor schematics with
-estimated wire loads (0.2 fF/um of column-wide control line, and the
-extracted 31.6 fF of a word line on the dummy word line). The BIST is
-SystemVerilog, hardened in sky130_fd_sc_hd by the kit's stock OpenROAD flow.
-Every table says where its figures come from: the extracted core (with the
-rest of the macro on its schematic), a schematic, the real-number model, or
-the BIST's routed layout.
+The bitcell array with its precharge and equalize row is drawn, and so are
+the three column circuits under it (write driver, sense amplifier, output
+latch). The macro benches simulate their C-only extractions. The decoder,
+control and timer are transistor schematics with estimated wire loads (wlen,
+the predecoder lines, and the extracted 31.6 fF of a word line on the dummy
+word line). The BIST is SystemVerilog, hardened in sky130_fd_sc_hd by the
+kit's stock OpenROAD flow. Every table says where its figures come from: the
+extracted core and columns (with the decoder, control and timer on their
+schematics), an extracted block alone, a schematic, the real-number model,
+or the BIST's routed layout.
 
-Figures are from the CI run of 2026-12-25 on a fresh clone of commit 42f99d9
-with an empty HOME (`.ci/run`: `signoff run signoff/batram.toml`, verdict
-SIGNOFF PASS, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS),
-called "the CI run" below, unless a line names another run. The plots are
-drawn from that run's folder (build/signoff/batram) by
+Figures are from the CI run of 2026-12-25 on a fresh clone of commit 063f5b3
+with an empty HOME (`.ci/run`: `signoff run signoff/batram.toml`, `signoff
+run signoff/column.toml` and `signoff run signoff/core.toml`, each with
+verdict SIGNOFF PASS), called "the CI run" below, unless a line names another
+run. The plots are drawn from that run's folder (build/signoff/batram) by
 scripts/plot_datasheet.py (`make plots`), and each names the run.
 
 ## Ports
@@ -44,28 +45,28 @@ CLK rise. Q and QB change only on reads, within the access time below.
 - Write: each column's driver pulls BL (to write 0) or BLB (to write 1) to
   ground through two series NMOS devices while WEN is high.
 - Read: the cell discharges one bitline. The sense timer, started by the
-  far-end dummy word line, fires SAE through one stage whose falling edge
-  flows through an access-sized and a pull-down-sized NMOS in series, the
-  second gated by the read flag. The StrongARM amplifier decides and sets the
-  NAND output latch.
+  far-end dummy word line, fires SAE through one stage that discharges a
+  replica bitline of 16 access-device drains through an access-sized and a
+  pull-down-sized NMOS in series, the second gated by the read flag. The
+  StrongARM amplifier decides and sets the NAND output latch.
 - CLK falls: the word line, WEN and the timer output fall. Precharge and the
   latches wait until all three are low.
 
 ## Timing
 
-Read bench (`benches/read.sp`) on the extracted core, CI run. CLK is 100 MHz
-with 50% duty, fed through a sky130_fd_sc_hd__clkbuf_4, and each Q and QB
-drives one sky130_fd_sc_hd__inv_1 and 5 fF. Access is from the CLK pin at 50%
-to the latest of the 32 Q and QB crossings of a read of the farthest word
-after a read of the nearest, with every output moving.
+Read bench (`benches/read.sp`) on the extracted core and columns, CI run.
+CLK is 100 MHz with 50% duty, fed through a sky130_fd_sc_hd__clkbuf_4, and
+each Q and QB drives one sky130_fd_sc_hd__inv_1 and 5 fF. Access is from the
+CLK pin at 50% to the latest of the 32 Q and QB crossings of a read of the
+farthest word after a read of the nearest, with every output moving.
 
 | Corner | Process, VDD, T | Access (ns) | Setup (ns) | Hold (ns) | Readback errors |
 |---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 0.940 | 0.5 | 0.3 | 0 |
-| ss_hot | ss, 1.62 V, 125 C | 1.361 | 0.5 | 0.3 | 0 |
-| ff_cold | ff, 1.98 V, -40 C | 0.671 | 0.5 | 0.3 | 0 |
-| fastn_hot | sf, 1.62 V, 125 C | 1.162 | 0.5 | 0.3 | 0 |
-| slown_cold | fs, 1.62 V, -40 C | 1.124 | 0.5 | 0.3 | 0 |
+| tt | tt, 1.8 V, 27 C | 1.155 | 0.5 | 0.3 | 0 |
+| ss_hot | ss, 1.62 V, 125 C | 1.698 | 0.5 | 0.3 | 0 |
+| ff_cold | ff, 1.98 V, -40 C | 0.810 | 0.5 | 0.3 | 0 |
+| fastn_hot | sf, 1.62 V, 125 C | 1.421 | 0.5 | 0.3 | 0 |
+| slown_cold | fs, 1.62 V, -40 C | 1.417 | 0.5 | 0.3 | 0 |
 
 The limit on access is 4.0 ns at ss_hot. Setup and hold are the times that
 the bench tests, not a search for the least that works: it moves A, D and
@@ -76,22 +77,32 @@ after the CLK fall, and every word of the pattern reads back at every corner
 ## Read detail and energy
 
 Same runs. The split is the smallest column at its SAE crossing. The gap is
-between the far-end word line at 10% and the precharge gates at 10% of their
-swing, at both edges. Kickback is the largest fall of a column's high bitline
-between SAE and the CLK fall.
+between the word line at 10% and the precharge gates at 10% of their swing,
+at both edges, taken on the far end of wl15 and on the dummy word line, and
+the smaller is given. Kickback is the largest fall of a column's high bitline
+between SAE and the CLK fall, and the lowest high bitline the lowest level
+that any column's high bitline reaches there.
 
-| Corner | CLK to word line (ns) | CLK to SAE (ns) | Split (mV) | Kickback (mV) | Energy per read (pJ) | Gap (ps) |
-|---|---|---|---|---|---|---|
-| tt | 0.436 | 0.628 | 1413 | 641 | 5.77 | 164 |
-| ss_hot | 0.617 | 0.887 | 1121 | 559 | 4.79 | 251 |
-| ff_cold | 0.317 | 0.457 | 1670 | 734 | 6.69 | 109 |
-| fastn_hot | 0.535 | 0.763 | 1291 | 592 | 4.63 | 200 |
-| slown_cold | 0.515 | 0.751 | 1238 | 508 | 4.61 | 210 |
+| Corner | CLK to wl15 (ns) | CLK to dummy (ns) | CLK to SAE (ns) | Split (mV) | Kickback (mV) | Lowest high bitline (mV) | Energy per read (pJ) | Gap (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.440 | 0.446 | 0.714 | 1410 | 520 | 1155 | 7.10 | 166 |
+| ss_hot | 0.623 | 0.630 | 1.022 | 1187 | 466 | 1060 | 5.92 | 251 |
+| ff_cold | 0.320 | 0.324 | 0.514 | 1593 | 582 | 1241 | 8.42 | 110 |
+| fastn_hot | 0.539 | 0.547 | 0.860 | 1245 | 481 | 1023 | 5.74 | 202 |
+| slown_cold | 0.520 | 0.526 | 0.865 | 1300 | 410 | 1099 | 5.74 | 211 |
 
 The limit on read energy is 8 pJ at tt. The split at SAE is more than 1.1 V
 at every corner, far above the 40 mV that the sense margin needs
-(doc/notes/macro.md). CLK to word line runs to the far-end dummy word line at
-50%, and CLK to SAE to SAE at 50%.
+(doc/notes/macro.md). CLK to word line and to SAE run to each line at 50%.
+The dummy word line carries 32 access gates like a real one and reaches 50%
+5 to 8 ps after wl15.
+
+With the word line still high after SAE, the selected cell's high node faces
+the kicked bitline like a weak write. Two project rows share the level
+L = 950 mV: the lowest high bitline, at least L at every corner (1023 mV at
+fastn_hot, the least), and the write trip at fastn_hot, where the cell
+writes most easily, at most L less 100 mV as mean plus four sigma over 50
+samples (794 mV, below under Bitcell margins).
 
 ![Read of row 15 at ss_hot](plots/read_ss_hot.png)
 
@@ -100,6 +111,28 @@ bench at ss_hot): CLK, the precharge gates, the far-end word line and SAE,
 column 0's bitlines, and Q0 and QB0, around the timed read of row 15.
 
 ![Read access against corner](plots/access_corners.png)
+
+## Sense timing
+
+The timer's tracking stage discharges a replica bitline, so its delay should
+follow the time the cell takes to move a bitline by a fixed fraction of VDD.
+Model bench, CI run: the stage from the dummy word line at 50% to the timer
+output at 50% (timer_stage_ns), the word line to SAE, and the bitline slew of
+one extracted column, each normalised to tt.
+
+| Corner | Stage (ns) | Stage / tt | Word line to SAE (ns) | Word line to SAE / tt | Bitline slew (mV/ns) | 1 / slew, / tt | VDD / slew, / tt |
+|---|---|---|---|---|---|---|---|
+| tt | 0.161 | 1.000 | 0.267 | 1.000 | 6461 | 1.000 | 1.000 |
+| ss_hot | 0.246 | 1.527 | 0.389 | 1.459 | 3578 | 1.806 | 1.625 |
+| ff_cold | 0.107 | 0.667 | 0.188 | 0.705 | 10532 | 0.613 | 0.675 |
+| fastn_hot | 0.182 | 1.131 | 0.310 | 1.162 | 4920 | 1.313 | 1.182 |
+| slown_cold | 0.214 | 1.333 | 0.337 | 1.266 | 4733 | 1.365 | 1.229 |
+
+The stage follows VDD / slew within 1% at ff_cold and within 4 to 9%
+elsewhere. The word line to SAE also holds the SAE gate and driver, which
+follow logic delay, so it tracks less closely, and the split at SAE still
+spreads from 1187 mV at ss_hot to 1593 mV at ff_cold
+(doc/notes/sense_timer.md).
 
 ## Core and area
 
@@ -111,7 +144,8 @@ column 0's bitlines, and Q0 and QB0, around the timed read of row 15.
 | Word line wiring, extracted | 31.6 fF |
 | DRC, KLayout sky130A_mr.drc and Magic full rules | no marker |
 | LVS, netgen | 1,584 devices and 51 ports match |
-| Word line at 50% to a 100 mV split, core alone, slowest column | 0.030 (tt), 0.062 (ss_hot), 0.009 (ff_cold), 0.031 (fastn_hot), 0.065 ns (slown_cold), limit 0.1 ns |
+| Bitline contacts, each column | 9 on bl, 10 on blb |
+| Word line at 50% to a 100 mV split, core alone, slowest column | 0.030 (tt), 0.062 (ss_hot), 0.009 (ff_cold), 0.032 (fastn_hot), 0.066 ns (slown_cold), limit 0.1 ns |
 
 The core bench (`benches/core_read.sp`, `signoff run signoff/core.toml`)
 drives the word lines and pre_n from kit buffers and loads every bitline pair
@@ -122,18 +156,75 @@ out the junctions, which the extracted devices carry.
 
 ![sram_core layout](sram_core.png)
 
-Area: the drawn core is 1954.8 um2. The decoder, control, timer and column
-circuits are not drawn, so the macro's whole area is not known; the BIST,
-hardened apart from the macro, takes a die of 123.2 x 123.2 um (15,170 um2) with 757 cells (below).
+## Column circuits
+
+The write driver, sense amplifier and output latch are drawn by
+layout/column.py, each 6.00 um wide with bl and blb on met1 at the core's
+positions, so that they stack under the core's precharge row by abutment in
+that order. The column-wide lines (wen, le, le_n, sae) and the supplies run
+across each cell on met2, so 16 abutted cells make the line. The sense
+amplifier's input pair and latch NMOS pair are each a two-row common centroid
+with dummies (dummy-A-B-dummy over dummy-B-A-dummy), and the whole amplifier
+is drawn as a mirror image about the column's middle.
+
+| Cell | Size (um) | Area (um2) | Devices | Wiring, extracted (fF) |
+|---|---|---|---|---|
+| write_driver | 6.00 x 4.65 | 27.90 | 14 | 10.4 |
+| sense_amp | 6.00 x 13.315 | 79.89 | 18 and 8 dummies | 27.8 |
+| output_latch | 6.00 x 4.275 | 25.65 | 12 | 6.5 |
+| one column stack | 6.00 x 22.24 | 133.44 | | |
+
+Each cell passes DRC in KLayout (sky130A_mr.drc) and Magic's full rules and
+LVS in netgen, on its own (`signoff run signoff/column.toml`, CI run). 16
+columns under the core's foot passed the kit's KLayout deck as one scratch
+cell, outside CI (doc/notes/column_layout.md). Each cell holds one project
+row alone at every corner, on its extraction:
+
+| Row | Limit | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
+|---|---|---|---|---|---|---|
+| Sense amplifier's own layout offset, \|extracted - schematic\|, each the mean of the latch holding 1 and 0, no mismatch (mV) | at most 1 | 0.020 | 0.078 | 0.137 | 0.059 | 0.059 |
+| Write driver, WEN at 50% to the written cell flipping, 16-cell bitline (ns) | at most 1.0 | 0.352 | 0.567 | 0.227 | 0.421 | 0.443 |
+| Output latch, input at 50% to the later of Q and QB at 50%, inv_1 and 5 fF (ns) | at most 0.40 | 0.254 | 0.363 | 0.184 | 0.304 | 0.309 |
+
+The 1 mV limit is a tenth of the offset budget, which is kept for mismatch.
+The write driver's limit leaves more than 3 ns of the word line's 4.4 ns at
+ss_hot, and the output latch's is the read budget's step from the
+amplifier's decision to Q and QB.
+
+![Two column stacks under the core's foot](column_stack.png)
+
+## Area
+
+| Block | Area (um2) |
+|---|---|
+| Core, with its tap rows and precharge row | 1954.8 |
+| 16 column stacks (96.0 x 22.24 um) | 2135.0 |
+| Drawn so far | 4089.8 |
+
+The column stacks are 22.24 um high against the 15 um planned, mostly
+because the sense amplifier's two common-centroid pairs take four diffusion
+rows and three crossing bands (13.3 um against 7 um). The decoder, control
+and timer are not drawn, so the macro's whole area is not known yet. The
+BIST, hardened apart from the macro, takes a die of 123.2 x 123.2 um (15,170
+um2) with 757 cells (below).
 
 ## Sense amplifier offset
 
-Offset bench (`benches/offset.sp`) on the schematic sense amplifier, CI run,
-30 mismatch samples a corner, input common mode about VDD - 55 mV.
+Offset bench (`benches/offset.sp`) on the extracted sense amplifier and
+output latch, CI run, 30 mismatch samples a corner, input common mode about
+VDD - 55 mV. The schematic line is the CI run of commit 42f99d9, before the
+amplifier was drawn.
 
 | Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|
-| Offset sigma (mV) | 7.54 | 7.47 | 7.22 | 7.92 | 6.81 |
+| Offset sigma, drawn (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
+| Offset sigma, schematic (mV) | 7.54 | 7.47 | 7.22 | 7.92 | 6.81 |
+
+The drawn amplifier's sigma is 8 to 19% higher, because each side is two
+fingers and the kit scales a device's threshold mismatch by a factor of its
+own width. The mean of the 30 samples is -2.4 to -4.5 mV with the same seeds
+at every corner, about 1.5 mV of it from the output latch holding 1 at the
+start of every search. A run with no mismatch read -1.6 mV at tt (`signoff sim signoff/batram.toml offset --corner tt --samples 0`, outside CI).
 
 ## Bitcell margins
 
@@ -152,6 +243,13 @@ doc/notes/bitcell.md) on the same cell, which has not changed since.
 | Hold SNM | fs, 1.0 V, 125 C (worst) | 30 | 328.5 | 11.1 | 284.1 | 100 |
 | Hold SNM | fs, 1.0 V, 125 C (worst) | 200 | 329.5 | 11.4 | 284.0 | 100 |
 
+The write trip is also held where the cell writes most easily, against the
+kicked bitline (Read detail and energy), this time as mean plus four sigma:
+
+| Figure | Condition | Samples | Mean (mV) | Sigma (mV) | Mean + 4 sigma (mV) | Limit (mV) |
+|---|---|---|---|---|---|---|
+| Write trip on BL | sf, 1.62 V, 125 C | 50 | 689.2 | 26.3 | 794.3 | at most 850 (L less 100 mV) |
+
 ![Read butterfly at fastn_hot](plots/butterfly_fastn_hot.png)
 
 The butterfly above holds the read butterflies of the 50 mismatch samples of
@@ -168,8 +266,8 @@ Hold SNM at 1.0 V and 125 C, 30 samples, at each process corner, schematic cell,
 
 | Figure | Condition | Result | Limit |
 |---|---|---|---|
-| Array leakage, core idle with precharge on, extracted core | ff, 1.98 V, 85 C | 0.96 uA | 2 uA (stretch) |
-| BIST bit errors, extracted core | ss, 1.5 V, 125 C | 0 | 0 (stretch) |
+| Array leakage, core idle with precharge on, extracted core and columns | ff, 1.98 V, 85 C | 0.96 uA | 2 uA (stretch) |
+| BIST bit errors, extracted core and columns | ss, 1.5 V, 125 C | 0 | 0 (stretch) |
 
 At 125 C the fast process leaks more than the stretch limit: 3.07 uA at
 1.62 V and 4.04 uA at 1.98 V on the schematic core (doc/crossings.md, run
@@ -191,8 +289,10 @@ supply, so no input rises above its rail.
 | ff_cold | ff, -40 C | 1.0 V | 23 nV | 0 of 512 |
 
 Run: `make retention` (`signoff sim benches/retention/retention.toml
-retention --corner ss_hot,ff_cold --at vdd=1.62`) on 2026-12-25. The hold
-SNM above gives the cell's own margin at 1.0 V.
+retention --corner ss_hot,ff_cold --at vdd=1.62`) on 2026-12-25, on the
+extracted core with the column circuits still schematics. It has not been
+repeated since they were drawn. The hold SNM above gives the cell's own
+margin at 1.0 V.
 
 ## Real-number model
 
@@ -200,31 +300,38 @@ rtl/batram_model.sv is a SystemVerilog model of the macro's read, with real
 numbers for its timing and sense margin (doc/notes/model.md):
 
     access = CLK to word line + word line to SAE + SAE to Q
-    split at SAE = bitline slew x (word line to SAE)
+    split line = bitline slew x (word line to SAE - onset)
+    split at SAE = split line / (1 + (split line / full split) ^ knee) ^ (1 / knee)
     sense margin = split - 6 x offset sigma; Q and QB go to X below zero
 
-Its five parameters come from short block runs that the model bench makes at
-each corner on the extracted core and the schematics; the offset sigma is a
-Pelgrom estimate over the sense amplifier's input and latch pairs (7.78 mV at
-every corner, against 6.81 to 7.92 mV in the offset bench's 30 samples). The
-model bench also makes one read of the farthest word on the whole macro in
-transistors at the same corner. Model bench, CI run:
+The split follows the straight line of the bitline's slew from the line's
+own onset and bends onto the full split that the low bitline reaches at
+ground. Its parameters come from short block runs that the model bench makes
+at each corner on the extracted core and columns and the schematics: the
+slew is fitted between 30% and 60% of VDD on one extracted column with the
+row decoder's own word-line driver, the onset is where that line crosses
+zero, and the knee puts the split through the column's own time to 85% of its
+full split. The offset sigma is a Pelgrom estimate over the sense amplifier's
+input and latch pairs (7.78 mV at every corner, the fingers of each side
+summed, against 7.81 to 8.93 mV in the offset bench's 30 samples on the drawn
+amplifier). The model bench also makes one read of the farthest word on the
+whole macro in transistors at the same corner. Model bench, CI run:
 
-| Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Bitline slew (mV/ns) | Model access (ns) | Transistor read, model bench (ns) | Read bench access (ns) | Error (%) | Model split (mV) | Transistor split (mV) | Model margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.440 | 0.191 | 0.328 | 9115 | 0.959 | 0.943 | 0.940 | 1.69 | 1740 | 1394 | 1693 |
-| ss_hot | 0.619 | 0.267 | 0.500 | 5263 | 1.387 | 1.357 | 1.361 | 2.23 | 1406 | 1108 | 1359 |
-| ff_cold | 0.321 | 0.141 | 0.223 | 13810 | 0.685 | 0.679 | 0.671 | 0.85 | 1943 | 1640 | 1896 |
-| fastn_hot | 0.537 | 0.227 | 0.420 | 6812 | 1.183 | 1.161 | 1.162 | 1.92 | 1548 | 1275 | 1502 |
-| slown_cold | 0.518 | 0.233 | 0.395 | 7004 | 1.146 | 1.125 | 1.124 | 1.88 | 1634 | 1224 | 1587 |
+| Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Slew (mV/ns) | Onset (ns) | Full split (mV) | Knee | Model access (ns) | Transistor read, model bench (ns) | Read bench access (ns) | Access error (%) | Model split (mV) | Transistor split (mV) | Split error (%) | Model margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.450 | 0.267 | 0.432 | 6461 | 0.028 | 1627 | 6.25 | 1.149 | 1.155 | 1.155 | 0.56 | 1414 | 1406 | 0.52 | 1367 |
+| ss_hot | 0.632 | 0.389 | 0.666 | 3578 | 0.041 | 1471 | 5.67 | 1.687 | 1.688 | 1.698 | 0.09 | 1175 | 1185 | 0.88 | 1128 |
+| ff_cold | 0.329 | 0.188 | 0.290 | 10532 | 0.016 | 1779 | 6.95 | 0.807 | 0.813 | 0.810 | 0.71 | 1625 | 1587 | 2.39 | 1578 |
+| fastn_hot | 0.548 | 0.310 | 0.550 | 4920 | 0.030 | 1456 | 5.72 | 1.408 | 1.414 | 1.421 | 0.43 | 1251 | 1244 | 0.55 | 1204 |
+| slown_cold | 0.529 | 0.337 | 0.534 | 4733 | 0.045 | 1470 | 7.25 | 1.400 | 1.414 | 1.417 | 0.98 | 1293 | 1302 | 0.63 | 1247 |
 
 The rows are model_agreement, |model - transistor| / transistor at most 15%
-at every corner, and model_access, the model's own access at most 2.05 ns at
-ss_hot. The model bench's transistor read starts from set node voltages, so
-it differs a little from the read bench's access, which follows a read of
-the nearest word. The model's split is taken from the bitline's slew while
-the split is small and runs 19 to 34% above the transistors' at SAE, where
-the split is more than 1 V; its margin is more than 1.3 V at every corner.
+at every corner, model_split, the same for the split, and model_access, the
+model's own access at most 2.05 ns at ss_hot. The model bench's transistor
+read starts from set node voltages, so it differs a little from the read
+bench's access, which follows a read of the nearest word. The full split is
+below VDD because BLB follows BL down through their coupling in the drawn
+sense amplifier (doc/notes/sense_amp_layout.md).
 
 ![Model against transistors](plots/model_agreement.png)
 
@@ -245,7 +352,7 @@ rst_n rises. Its ports:
 
 | Figure | Condition | From | Result | Limit |
 |---|---|---|---|---|
-| BIST bit errors, whole macro with the BIST in d_cosim | every corner, and ss at 1.5 V, 125 C | extracted core | 0 at all five corners and at 1.5 V | 0 |
+| BIST bit errors, whole macro with the BIST in d_cosim | every corner, and ss at 1.5 V, 125 C | extracted core and columns | 0 at all five corners and at 1.5 V | 0 |
 | Cases that did not behave around the model (clean, stuck bit, stuck address bit, doubled row 2 on 13, stuck QB bit) | tt | model | 0 | 0 |
 | Unknown outputs after reset, 29 checks | Icarus | RTL | 0 | 0 |
 | Route violations | stock OpenROAD flow, sky130_fd_sc_hd, 10 ns | routed layout | 0 | 0 |
@@ -265,12 +372,16 @@ the cells is not defined; the BIST writes every word before it reads.
 
 ## Planted faults
 
-Each is a patch in tests/faults/ that `signoff run` applies to a copy, CI run:
+Each is a patch in tests/faults/ that `signoff run` applies to a copy, CI run.
+The two on drawn blocks patch the layout script, the write driver's together
+with its schematic, and rebuild the GDS with `make layout`, so that the
+extraction carries the slip.
 
 | Fault | Slip | Row that catches it | Result |
 |---|---|---|---|
-| write_driver_wrong_bitline | the write driver pulls down the wrong bitline | read_energy at tt | caught: the read bench at tt printed no energy |
+| write_driver_wrong_bitline | the write driver pulls down the wrong bitline, in its schematic and its layout | read_energy at tt | caught: the read bench at tt printed no energy |
 | sense_clocked_by_clk | the sense amplifiers clocked by CLK instead of SAE | read_access at ss_hot | caught: the read bench at ss_hot found no Q or QB edge |
-| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | caught: model access 2.664 ns |
+| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | caught: model access 3.145 ns |
 | core_bitline_contact_missing | a bitline contact left out of the core's layout | lvs | caught: in signoff run signoff/core.toml, LVS finds bl5 missing two device terminals |
+| sense_amp_drain_detour | one input drain of the sense amplifier taken the long way round on met1, no connection changed | sense_amp_layout_offset | caught: in signoff run signoff/column.toml, 6.6 to 9.7 mV against 1 mV, with LVS matching |
 | bist_ignores_qb | the BIST's compare ignores QB | bist_bench at tt | caught: failures = 1 (the stuck QB bit) |

@@ -132,9 +132,10 @@ theirs, a missing, garbled, truncated or absent block result fails with a
 message that names it, and the saturating split is checked at small and large
 times, at its start and against its saturation level.
 
-The model is 1 to 3% slow at every corner, because the sum takes each block's
-own 50% crossing and the next block starts to move before its input reaches
-50%.
+The model was 1 to 3% slow at every corner with the column circuits on their
+schematics, because the sum takes each block's own 50% crossing and the next
+block starts to move before its input reaches 50%. With the column circuits
+drawn it is 0.1 to 1.0% fast or slow (CI run of commit 063f5b3).
 
 ## Bitline split
 
@@ -307,7 +308,9 @@ signoff/batram.toml model --corner ss_hot`) still misses model_access, at
 2.642 ns against 2.593 ns in the transistor read (access_error_pct 1.89).
 Its SAE at 1.400 ns after the word line finds the bitlines close to their
 full split, and the model's split of 1627 mV stays within 5.94% of the
-transistors' 1536 mV, so model_split holds under the slip.
+transistors' 1536 mV, so model_split holds under the slip. In the CI run of
+commit 063f5b3, with the replica bitline on the timer and the column circuits
+drawn, the slip gave a model access of 3.145 ns at ss_hot and was caught.
 
 The plan's example, the driver at a tenth of its width (1.4 um), was tried
 first in the same way and was not caught: word line to SAE rose to 0.718 ns

@@ -6,7 +6,7 @@ The sense timer starts from the far end of the dummy word line (wl_far) in the r
 
 The dummy used to carry 16 access gates and the extracted wire of a word line, while a real word line carries 32 gates, two for every cell (design review, finding 13). It now carries 32: 16 with drain and source on vdd, like the access device beside a cell's high storage node and a precharged bitline, and 16 with both on vss, like the one beside the low node. The grounded ones have a full channel under the gate, a little more than a real access device in saturation, so the dummy falls no sooner than wl15.
 
-The read bench now measures CLK to word line on wl15 of the extracted core as well as on the dummy (wl15_ns and wl_ns), and takes the precharge gap on both, keeping the smaller. With the 32 gates the dummy reaches 50% 4 to 7 ps after wl15 at every corner, and the gap's worst case stays at ff_cold on the falling edge (`signoff sim signoff/batram.toml read`, each corner, column circuits drawn):
+The read bench now measures CLK to word line on wl15 of the extracted core as well as on the dummy (wl15_ns and wl_ns), and takes the precharge gap on both, keeping the smaller. With the 32 gates the dummy reaches 50% 4 to 7 ps after wl15 at every corner, and the gap's worst case stays at ff_cold (`signoff sim signoff/batram.toml read`, each corner, column circuits drawn):
 
 | Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|
