@@ -2,14 +2,16 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE.parent))
+
+import run_folder  # noqa: E402
+
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SEARCH_RANGE_MV = 80.0
 
 # The drawn amplifier comes from the sign-off netlist, the schematic one from
@@ -68,29 +70,11 @@ def schematic_subckt():
     return "\n".join(lines) + "\n"
 
 
-def kit_cells():
-    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
-    text = library.read_text()
-    out = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-        if not match:
-            raise OffsetError(f"{library} has no {cell}")
-        out.append(match.group(0))
-    return "\n\n".join(out) + "\n"
-
-
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise OffsetError(f"environment has no {', '.join(missing)}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    # One thread, and the kit's models parse as in the sign-off runs.
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    (folder / "kit_cells.spice").write_text(kit_cells())
+    try:
+        folder = run_folder.prepare(["SIGNOFF_HEADER", "SIGNOFF_NETLIST"], KIT_CELLS)
+    except run_folder.RunFolderError as error:
+        raise OffsetError(str(error)) from None
     (folder / "sense_amp_schematic.spice").write_text(schematic_subckt())
     return folder
 
@@ -103,17 +87,11 @@ def search(folder, view, held):
               "AMPLIFIER": VIEWS[view], "START": f".ic v(xlatch.{HELD[held]})=0"}
     for field, value in fields.items():
         deck = deck.replace(f"@{field}@", value)
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise OffsetError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
-            raise OffsetError(f"{name}: {line.strip()}; see {folder / name}.log")
-    return parse_offset(result.stdout, name)
+    try:
+        output = run_folder.simulate(folder, name, deck)
+    except run_folder.RunFolderError as error:
+        raise OffsetError(str(error)) from None
+    return parse_offset(output, name)
 
 
 def main():

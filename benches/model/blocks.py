@@ -2,14 +2,15 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
+import run_folder  # noqa: E402
 from agreement import (BlockResultError, PLUSARGS, discharge_knee,  # noqa: E402
                        format_args, parse_figures, predicted_split_mv, require)
 
@@ -19,7 +20,6 @@ WORST_ROW = 15                  # farthest from the precharge row and the column
 READ_WORD = 0x5C3A              # mixed data, so both bitlines of a pair fall somewhere
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
              "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_1"]
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The split is fitted between 30% and 60% of VDD, where the word line is up
 # and the cell current at its peak; below that the current still rises with
@@ -83,18 +83,6 @@ def wire_loads(lines, nets):
             and line.split()[1] in nets]
 
 
-def kit_cells(folder):
-    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
-    text = library.read_text()
-    out = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-        if not match:
-            raise SimulationError(f"{library} has no {cell}")
-        out.append(match.group(0))
-    (folder / "kit_cells.spice").write_text("\n\n".join(out) + "\n")
-
-
 def buffers(nets, level):
     source = "high_src" if level else "low_src"
     return [f"xbuf_{net} {source} vss vss vdd vdd {net} sky130_fd_sc_hd__buf_2" for net in nets]
@@ -152,18 +140,10 @@ def output_measures(net, level, start, final_at):
 
 # RUNS
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"environment has no {', '.join(missing)}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    # The start-up file keeps every run on one thread and lets the kit's
-    # models parse as the sign-off runs do.
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    kit_cells(folder)
-    return folder
+    try:
+        return run_folder.prepare(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"], KIT_CELLS)
+    except run_folder.RunFolderError as error:
+        raise SimulationError(str(error)) from None
 
 
 def fill(template, fields):
@@ -179,19 +159,11 @@ def fill(template, fields):
 
 
 def simulate(folder, name, deck, figures):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
-            raise SimulationError(f"{name}: {line.strip()}; see {folder / name}.log")
     try:
-        return require(parse_figures(result.stdout, name), figures, name)
+        output = run_folder.simulate(folder, name, deck)
+        return require(parse_figures(output, name), figures, name)
+    except run_folder.RunFolderError as error:
+        raise SimulationError(str(error)) from None
     except BlockResultError as error:
         raise SimulationError(f"{error}; see {folder / name}.log") from None
 

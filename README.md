@@ -93,19 +93,22 @@ run outside CI on the same cell, which has not changed since.
 | BIST outputs unknown after reset | Icarus | 0 | 0 | RTL | met |
 | BIST routed in sky130_fd_sc_hd at 10 ns: violations, slow and fast slack | ss_100C_1v60, ff_n40C_1v95, 5% derate | 0, at least 0, at least 0 | 0, 0.592 and 0.160 ns | routed layout | met |
 
-The core passes DRC in KLayout (the kit's sky130A_mr.drc) and in Magic's full
-rules with no marker, and LVS in netgen matches all 1,584 devices and 51
-ports. Its cell is 6.00 by 0.91 um (5.46 um2), and the core 100.4 by 19.5 um
+In the CI run the core passes DRC in KLayout (the kit's sky130A_mr.drc) and
+in Magic's full rules with no marker, and LVS in netgen matches all 1,584
+devices and 51 ports. Its cell is 6.00 by 0.91 um (5.46 um2), and the core 100.4 by 19.5 um
 with two tap rows and the precharge row (doc/notes/layout.md). bl and blb now
-have 9 and 10 contacts in every column, where they had 8 and 11.
+have 9 and 10 contacts in every column, where they had 8 and 11 (counted in
+the GDS that `make layout` writes).
 
 ![sram_core layout](doc/sram_core.png)
 
 The column circuits are each 6.00 um wide with bl and blb on met1 at the
 core's positions, and stack under the core's precharge row by abutment. Each
 passes DRC in KLayout and Magic and LVS in netgen (`signoff run
-signoff/column.toml`), and 16 columns under the core pass the kit's KLayout
-deck as one scratch cell (doc/notes/column_layout.md).
+signoff/column.toml` in the CI run, which also gives the sizes below), and 16
+columns under the core passed the kit's KLayout deck as one scratch cell, run
+by hand outside CI (`klayout -b` with sky130A_mr.drc on the cell that
+layout/plot_column.py writes, doc/notes/column_layout.md).
 
 | Cell | Size (um) | Area (um2) | Height aim (um) |
 |---|---|---|---|
@@ -121,13 +124,19 @@ common-centroid pairs take four diffusion rows and three crossing bands
 
 ![Two column stacks under the core's foot](doc/column_stack.png)
 
-Read access at ss_hot was 1.36 ns on the extracted core with schematic column
-circuits and rose to 1.70 ns with the replica bitline on the timer (0.12 ns)
-and the drawn column circuits (0.22 ns). The drawn amplifier decides about 40%
-later than its schematic and draws about 35% more energy, from the wiring on
-its outputs and internal nodes, and the bitlines couple 2.4 fF to each other
-in its crossing band (doc/notes/sense_amp_layout.md). Read energy at tt rose
-from 5.77 to 7.10 pJ against the 8 pJ limit.
+Read access at ss_hot was 1.36 ns in the CI run of commit 42f99d9, on the
+extracted core with schematic column circuits. It was 1.48 ns with the
+dummy word line's 32 gates and the replica bitline on the timer, still on
+schematic column circuits (`signoff sim signoff/batram.toml read --corner
+tt,ss_hot`, doc/notes/sense_timer.md), and is 1.70 ns in this CI run with the
+column circuits drawn. The drawn amplifier decides about 40% later than its
+schematic and draws about 35% more energy, from the wiring on its outputs and
+internal nodes, and the bitlines couple 2.4 fF to each other in its crossing
+band (offset bench with 30 samples, `signoff sim signoff/batram.toml offset`,
+against the schematic figures of doc/notes/sense_amp.md; extracted netlist
+from `signoff extract signoff/column.toml sense_amp`; doc/notes/sense_amp_layout.md).
+Read energy at tt rose from 5.77 pJ (CI run of commit 42f99d9) to 7.10 pJ in
+this CI run, against the 8 pJ limit.
 
 Model access against the transistors, model bench in the CI run (the
 transistor read is the model bench's own read of the farthest word):

@@ -116,9 +116,10 @@ column 0's bitlines, and Q0 and QB0, around the timed read of row 15.
 
 The timer's tracking stage discharges a replica bitline, so its delay should
 follow the time the cell takes to move a bitline by a fixed fraction of VDD.
-Model bench, CI run: the stage from the dummy word line at 50% to the timer
-output at 50% (timer_stage_ns), the word line to SAE, and the bitline slew of
-one extracted column, each normalised to tt.
+Model bench, CI run, on the extracted core and columns with the decoder,
+control and timer on their schematics: the stage from the dummy word line at
+50% to the timer output at 50% (timer_stage_ns), the word line to SAE, and
+the bitline slew of one extracted column, each normalised to tt.
 
 | Corner | Stage (ns) | Stage / tt | Word line to SAE (ns) | Word line to SAE / tt | Bitline slew (mV/ns) | 1 / slew, / tt | VDD / slew, / tt |
 |---|---|---|---|---|---|---|---|
@@ -140,19 +141,22 @@ spreads from 1187 mV at ss_hot to 1593 mV at ff_cold
 |---|---|
 | Cell | 6.00 x 0.91 um (5.46 um2) |
 | Core, with two tap rows and the precharge row | 100.4 x 19.5 um, 1954.8 um2 (sram_core.area_um2) |
-| Bitline wiring, extracted | 4.5 fF |
+| Bitline wiring, extracted, bl0 and blb0 | 4.54 and 4.53 fF |
 | Word line wiring, extracted | 31.6 fF |
 | DRC, KLayout sky130A_mr.drc and Magic full rules | no marker |
 | LVS, netgen | 1,584 devices and 51 ports match |
 | Bitline contacts, each column | 9 on bl, 10 on blb |
 | Word line at 50% to a 100 mV split, core alone, slowest column | 0.030 (tt), 0.062 (ss_hot), 0.009 (ff_cold), 0.032 (fastn_hot), 0.066 ns (slown_cold), limit 0.1 ns |
 
-The core bench (`benches/core_read.sp`, `signoff run signoff/core.toml`)
-drives the word lines and pre_n from kit buffers and loads every bitline pair
+DRC, LVS, the area and the split time are from `signoff run
+signoff/core.toml` in the CI run. The wiring figures are sums of the
+capacitors on one net in `signoff extract signoff/core.toml sram_core`, run
+by hand on the same layout, and the contacts were counted in the GDS that
+`make layout` writes. The core bench (`benches/core_read.sp`) drives the word lines and pre_n from kit buffers and loads every bitline pair
 with its sense amplifier and write driver. It reads row 15 and row 0 with BL
-falling in half of the columns and BLB in the others. The wiring figures are
-sums of the extracted capacitors on one net (doc/notes/layout.md), and leave
-out the junctions, which the extracted devices carry.
+falling in half of the columns and BLB in the others. The wiring figures
+leave out the junctions, which the extracted devices carry
+(doc/notes/layout.md).
 
 ![sram_core layout](sram_core.png)
 
@@ -167,6 +171,9 @@ amplifier's input pair and latch NMOS pair are each a two-row common centroid
 with dummies (dummy-A-B-dummy over dummy-B-A-dummy), and the whole amplifier
 is drawn as a mirror image about the column's middle.
 
+Sizes, device counts and extracted wiring from `signoff run
+signoff/column.toml` in the CI run:
+
 | Cell | Size (um) | Area (um2) | Devices | Wiring, extracted (fF) |
 |---|---|---|---|---|
 | write_driver | 6.00 x 4.65 | 27.90 | 14 | 10.4 |
@@ -177,7 +184,7 @@ is drawn as a mirror image about the column's middle.
 Each cell passes DRC in KLayout (sky130A_mr.drc) and Magic's full rules and
 LVS in netgen, on its own (`signoff run signoff/column.toml`, CI run). 16
 columns under the core's foot passed the kit's KLayout deck as one scratch
-cell, outside CI (doc/notes/column_layout.md). Each cell holds one project
+cell, run by hand outside CI (doc/notes/column_layout.md). Each cell holds one project
 row alone at every corner, on its extraction:
 
 | Row | Limit | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
@@ -194,6 +201,9 @@ amplifier's decision to Q and QB.
 ![Two column stacks under the core's foot](column_stack.png)
 
 ## Area
+
+From the layouts' bounding boxes in the CI run (sram_core.area_um2 and the
+three column cells' area_um2):
 
 | Block | Area (um2) |
 |---|---|

@@ -19,3 +19,11 @@ A first candidate for the read_access fault took the latch enable from the prech
 ## Start-up values lost on the extracted core
 
 The `.ic` lines named each storage node as on the schematic (`xdut.xcore.xr0c0.q`). Once the core was drawn, the macro decks simulated its flat extraction, where that node is `xdut.xcore.xr0c0_q`, and ngspice ignored all 256 lines with a warning, which voids the run under signoff. The reads still came out right, because every timed row is written before it is read, so only the void runs showed it. benches/array_start.py now types out the extraction's names. A `--schematic` run of a macro bench therefore fails on the same warning.
+
+## Fault patch without its header
+
+When the column-wide wire estimates left scripts/gen_batram.py, the patch of the fault sense_clocked_by_clk no longer applied cleanly, and it was written out again with diff. The command read the old patch's first lines from the same file that its output was redirected to, so the shell emptied the file first and the new patch lost its opening lines. `signoff run signoff/batram.toml` then refused the fault (the patch must say in its first lines that it is a deliberate test bug), which failed CI on commit c1216f8. The header was restored from the previous commit, and the fault was caught again in the CI run of commit 063f5b3. A patch is now written to a new file and moved into place.
+
+## BIST at ff_cold out of time
+
+The first CI run with the drawn column circuits (commit c1216f8) stopped the BIST at ff_cold after its 35 minutes, during its initial operating point. The cause and fix are in the sense timer notes (Design failures). The bist bench's limit was then set to 40 minutes from the runs after the fix, and the CI run of commit 063f5b3 finished every BIST, ff_cold in 22 minutes.
