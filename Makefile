@@ -67,18 +67,22 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/layout/sram_core.gds doc/sram_core.png
 	$(PYTHON_EXE) layout/plot_column.py $(BUILD)/layout doc/column_stack.png
 
+# SIGN-OFF RUNS
+# Every target that calls signoff draws the layouts first, because the
+# configurations name the GDS files under build/layout.
+
 # MAIN JOB: the BIST on the whole macro at typical
-bist: $(BUILD)/rtl/bist_cosim.so
+bist: $(BUILD)/rtl/bist_cosim.so layout
 	signoff sim $(CONFIG) bist --corner tt
 
 # Bitcell margins with 200 mismatch samples, run outside CI
-bitcell200:
+bitcell200: layout
 	signoff sim $(CONFIG) read_snm write_trip hold_snm -j 2 --samples 200 \
 		--out $(BUILD)/signoff/bitcell200
 
 # Data retention at 1.0 V with CLK held low, run outside CI. Words are
 # written at 1.62 V at both corners.
-retention:
+retention: layout
 	signoff sim benches/retention/retention.toml retention --corner ss_hot,ff_cold \
 		--at vdd=1.62 -j 2 --out $(BUILD)/retention
 

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import MET1, MET2, box, port
+from drawing import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, box,
+                     licon_column, licons, mcon, mcon_column, poly_contact, port, tap,
+                     via_pad)
 
 # COLUMN FRAME (nm)
 # Each cell is one column wide, its top edge at y = 0. Under the core's foot
@@ -27,7 +29,6 @@ LINE = 170                            # width of the vertical met1 lines that cr
 # meet, the wider diffusion stops 80 nm short of the narrower gate.
 def _write_strip(cell, x0, top, parts, implant):
     """Draw the strip from x0 along x, hanging from top, and return its gates as (left, right)."""
-    from drawing import DIFF
     gate, step = 150, 80
     gates, regions, widths, x = [], [], [], x0
     for index, length in enumerate(parts):
@@ -53,52 +54,9 @@ def _write_strip(cell, x0, top, parts, implant):
     return gates
 
 
-def _write_licons(cell, x, ys):
-    from drawing import LICON, square
-    for y in ys:
-        square(cell, LICON, x, y, 85)
-
-
-def _write_poly_contact(cell, x, y, tall):
-    """Poly pad and its contact. With tall, the 80 nm enclosures of poly and li lie above and below."""
-    from drawing import LI, LICON, POLY, square
-    wide, narrow = (135, 165) if tall else (165, 135)
-    box(cell, POLY, x - wide, y - narrow, x + wide, y + narrow)
-    square(cell, LICON, x, y, 85)
-    if tall:
-        box(cell, LI, x - 85, y - 165, x + 85, y + 165)
-    else:
-        box(cell, LI, x - 170, y - 85, x + 170, y + 85)
-
-
-def _write_mcon(cell, x, y, width=290, height=290):
-    from drawing import MCON, square
-    square(cell, MCON, x, y, 85)
-    box(cell, MET1, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-
-
-def _write_via(cell, x, y, upright=False):
-    from drawing import VIA, square
-    wide, high = (130, 160) if upright else (160, 130)
-    square(cell, VIA, x, y, 75)
-    box(cell, MET1, x - wide, y - high, x + wide, y + high)
-    box(cell, MET2, x - wide, y - high, x + wide, y + high)
-
-
-def _write_tap(cell, left, right, y, xs, implant):
-    """A tap 410 nm high with contacts at xs, joined on li."""
-    from drawing import LI, TAP
-    box(cell, TAP, left, y - 205, right, y + 205)
-    box(cell, implant, left - 125, y - 330, right + 125, y + 330)
-    for x in xs:
-        _write_licons(cell, x, [y])
-    box(cell, LI, xs[0] - 165, y - 85, xs[-1] + 165, y + 85)
-
-
 def _write_stack(cell, mirror, top, gate_track):
     """One bitline's pull-down pair, its diffusion hanging from top, drawn for BL or
     mirrored for BLB. The data gate's stub crosses both tracks, with its via on gate_track."""
-    from drawing import DIFF, LI, NPC, NSDM, POLY
     drain, enable, data, source = top - 125, top - 340, top - 820, top - 1035
 
     def flip(x0, x1):
@@ -117,28 +75,27 @@ def _write_stack(cell, mirror, top, gate_track):
     # gates, contacted on the inner side
     for y in (enable, data):
         rect(POLY, 315, y - 75, 1720, y + 75)
-        _write_poly_contact(cell, at(1720), y, tall=False)
+        poly_contact(cell, at(1720), y, tall=False)
     rect(NPC, 1535, data - 200, 1905, enable + 200)
 
     # drain on the bitline, source to vss
     for x in (605, 945, 1285):
-        _write_licons(cell, at(x), [drain, source])
+        licons(cell, at(x), [drain, source])
     rect(LI, 520, drain - 165, 1370, drain + 165)
     rect(LI, 440, source - 165, 1370, source + 165)
-    _write_mcon(cell, at(945), drain, 230, 290)
-    _write_mcon(cell, at(560), source, 230, 370)
+    mcon(cell, at(945), drain, 230, 290)
+    mcon(cell, at(560), source, 230, 370)
 
     # wen, and the data gate's stub over the x and y tracks
-    _write_mcon(cell, at(1720), enable, 320, 260)
-    _write_via(cell, at(1720), enable)
-    _write_mcon(cell, at(1720), data, 320, 260)
+    mcon(cell, at(1720), enable, 320, 260)
+    via_pad(cell, at(1720), enable)
+    mcon(cell, at(1720), data, 320, 260)
     rect(MET1, 1560, data - 530, 1880, data + 130)
-    _write_via(cell, at(1720), gate_track)
+    via_pad(cell, at(1720), gate_track)
     return enable, data, source
 
 
 def draw_write_driver():
-    from drawing import LI, NPC, NSDM, NWELL, POLY, PSDM
     cell = gdstk.Cell("write_driver")
     height = 4650
     x_track, y_track = -1205, -1605
@@ -178,55 +135,55 @@ def draw_write_driver():
 
     # diffusion contacts
     for x in (ends[0], x_node, supply, y_node):
-        _write_licons(cell, x, p_rows)
-        _write_licons(cell, x, [n_row])
+        licons(cell, x, p_rows)
+        licons(cell, x, [n_row])
         box(cell, LI, x - 85, p_rows[1] - 165, x + 85, p_rows[0] + 165)
         box(cell, LI, x - 85, n_row - 165, x + 85, n_row + 165)
 
     # supplies on met2 over their strips
     for x in (ends[0], supply):
-        _write_mcon(cell, x, p_rows[0], 320, 260)
-        _write_via(cell, x, p_rows[0])
-        _write_mcon(cell, x, n_row, 320, 260)
-        _write_via(cell, x, n_row)
+        mcon(cell, x, p_rows[0], 320, 260)
+        via_pad(cell, x, p_rows[0])
+        mcon(cell, x, n_row, 320, 260)
+        via_pad(cell, x, n_row)
 
     # x, from both strips' middle contact to the store gate and the x track
     box(cell, LI, x_node - 85, n_row, x_node + 85, p_rows[1])
-    _write_poly_contact(cell, store, gap_row, tall=True)
+    poly_contact(cell, store, gap_row, tall=True)
     box(cell, LI, x_node - 85, gap_row - 85, store, gap_row + 85)
-    _write_mcon(cell, x_node, p_rows[0], 230, 370)
+    mcon(cell, x_node, p_rows[0], 230, 370)
     box(cell, MET1, x_node - 70, p_rows[0], x_node + 70, x_track)
-    _write_via(cell, x_node, x_track)
+    via_pad(cell, x_node, x_track)
 
     # y, from both strips' end contact to the keeper gate and the y track
     box(cell, LI, y_node - 85, n_row, y_node + 85, top_row + 85)
-    _write_poly_contact(cell, keeper, top_row, tall=True)
+    poly_contact(cell, keeper, top_row, tall=True)
     box(cell, LI, keeper, top_row - 85, y_node, top_row + 85)
-    _write_mcon(cell, keeper, top_row, 290, 290)
+    mcon(cell, keeper, top_row, 290, 290)
     box(cell, MET1, keeper - 70, top_row, keeper + 70, y_track)
-    _write_via(cell, keeper, y_track)
+    via_pad(cell, keeper, y_track)
 
     # clocks, le_n in the gap and le under the NMOS strip
     le_n_row = p_bottom - 300
     for column in (clock_left, clock_right):
-        _write_poly_contact(cell, column, top_row, tall=True)
-        _write_poly_contact(cell, column, bottom_row, tall=False)
-        _write_mcon(cell, column, top_row, 230, 370)
-        _write_mcon(cell, column, bottom_row, 290, 290)
+        poly_contact(cell, column, top_row, tall=True)
+        poly_contact(cell, column, bottom_row, tall=False)
+        mcon(cell, column, top_row, 230, 370)
+        mcon(cell, column, bottom_row, 290, 290)
     box(cell, MET1, clock_left - 70, le_n_row, clock_left + 70, top_row)
-    _write_via(cell, clock_left, le_n_row)
-    _write_via(cell, clock_left, bottom_row)
+    via_pad(cell, clock_left, le_n_row)
+    via_pad(cell, clock_left, bottom_row)
     jog = clock_right + 475
     box(cell, MET1, clock_right - 70, p_bottom + 80, clock_right + 70, top_row)
     box(cell, MET1, clock_right - 70, p_bottom + 80, jog + 70, p_bottom + 220)
     box(cell, MET1, jog - 70, bottom_row, jog + 70, p_bottom + 220)
-    _write_via(cell, jog, bottom_row)
+    via_pad(cell, jog, bottom_row)
     box(cell, MET1, clock_right - 70, bottom_row, clock_right + 70, le_n_row)
-    _write_via(cell, clock_right, le_n_row)
+    via_pad(cell, clock_right, le_n_row)
 
     # d pin on the data gate's contact
-    _write_poly_contact(cell, data, bottom_row, tall=False)
-    _write_mcon(cell, data, bottom_row, 290, 290)
+    poly_contact(cell, data, bottom_row, tall=False)
+    mcon(cell, data, bottom_row, 290, 290)
     npc_low, npc_high = bottom_row - 185, bottom_row + 185
     box(cell, NPC, data - 185, npc_low, clock_right + 185, npc_high)
     for column in (clock_left, clock_right, keeper):
@@ -235,18 +192,18 @@ def draw_write_driver():
 
     # TAPS
     # Wells and substrate are tied left of the latch, the substrate right of it too.
-    _write_tap(cell, 340, 970, p_rows[0], [485, 825], NSDM)
+    tap(cell, 340, 970, p_rows[0], [485, 825], NSDM)
     box(cell, LI, 340, p_rows[0] - 85, ends[0], p_rows[0] + 85)
-    _write_tap(cell, 340, 970, n_row - 45, [485, 825], PSDM)
+    tap(cell, 340, 970, n_row - 45, [485, 825], PSDM)
     box(cell, LI, 340, n_row - 85, ends[0], n_row + 85)
-    _write_tap(cell, 5040, 5670, n_row - 45, [5185, 5525], PSDM)
+    tap(cell, 5040, 5670, n_row - 45, [5185, 5525], PSDM)
     box(cell, LI, 5185, n_row - 85, 5690, n_row + 85)
 
     # vss from the bitline stacks down to the rail
     for x in (560, WIDTH - 560):
         box(cell, MET1, x - 70, n_row, x + 70, stack_source)
-        _write_mcon(cell, x, n_row, 260, 320)
-        _write_via(cell, x, n_row, upright=True)
+        mcon(cell, x, n_row, 260, 320)
+        via_pad(cell, x, n_row, 260, 320)
 
     # RAILS, LINES AND PORTS
     box(cell, MET1, BL_X - 85, -height, BL_X + 85, 0)
@@ -291,65 +248,6 @@ SENSE_HEIGHT = 13315
 SENSE_BANDS = {"bitlines": -1825, "drains": -4175, "outputs": -9215}
 
 
-def _sense_pair(cell, layer, x0, y0, x1, y1):
-    """A shape of the left half and its mirror image."""
-    box(cell, layer, x0, y0, x1, y1)
-    box(cell, layer, WIDTH - x1, y0, WIDTH - x0, y1)
-
-
-def _sense_shape(cell, layer, x0, y0, x1, y1, mirrored):
-    if mirrored:
-        _sense_pair(cell, layer, x0, y0, x1, y1)
-    else:
-        box(cell, layer, x0, y0, x1, y1)
-
-
-def _sense_licons(cell, x, top, bottom, mirrored=True):
-    """A column of diffusion contacts at pitch 340, centred in the row."""
-    from drawing import LICON
-    count = (top - bottom - 120 + 170) // 340
-    y = top - (top - bottom - (count * 340 - 170)) // 2
-    for _ in range(count):
-        _sense_shape(cell, LICON, x - 85, y - 170, x + 85, y, mirrored)
-        y -= 340
-
-
-def _sense_mcons(cell, x, top, bottom, mirrored=True):
-    """A column of li to met1 contacts at pitch 360 between top and bottom."""
-    from drawing import MCON
-    count = (top - bottom + 190) // 360
-    y = top - (top - bottom - (count * 360 - 190)) // 2
-    for _ in range(count):
-        _sense_shape(cell, MCON, x - 85, y - 170, x + 85, y, mirrored)
-        y -= 360
-
-
-def _sense_poly_contact(cell, x, y):
-    """Poly contact with its li pad, long in y."""
-    from drawing import LI, LICON
-    _sense_pair(cell, LICON, x - 85, y - 85, x + 85, y + 85)
-    _sense_pair(cell, LI, x - 85, y - 165, x + 85, y + 165)
-
-
-def _sense_mcon(cell, x, y, mirrored=True):
-    from drawing import MCON
-    _sense_shape(cell, MCON, x - 85, y - 85, x + 85, y + 85, mirrored)
-    _sense_shape(cell, MET1, x - 115, y - 145, x + 115, y + 145, mirrored)
-
-
-def _sense_via(cell, x, y, mirrored=True):
-    from drawing import VIA
-    _sense_shape(cell, VIA, x - 75, y - 75, x + 75, y + 75, mirrored)
-    _sense_shape(cell, MET1, x - 130, y - 160, x + 130, y + 160, mirrored)
-
-
-def _sense_via_wide(cell, x, y, mirrored=True):
-    """Via whose met1 pad is wide and low, for vias on neighbouring tracks."""
-    from drawing import VIA
-    _sense_shape(cell, VIA, x - 75, y - 75, x + 75, y + 75, mirrored)
-    _sense_shape(cell, MET1, x - 160, y - 130, x + 160, y + 130, mirrored)
-
-
 def _sense_band(cell, centre, left, right, middle_gap=0):
     """One twin pair across the middle on four met2 tracks.
 
@@ -358,7 +256,6 @@ def _sense_band(cell, centre, left, right, middle_gap=0):
     bl-side net steps down in met2 at x = 3000 while its twin passes under in
     met1; the lower two tracks hold the mirror image of that crossover, so
     each net steps down once and passes under once."""
-    from drawing import MET2
     middle = SENSE_MIDDLE
     half = 200 + middle_gap // 2
     tracks = [centre + half + 400, centre + half, centre - half, centre - half - 400]
@@ -386,21 +283,20 @@ def _sense_band(cell, centre, left, right, middle_gap=0):
         box(cell, MET1, min(middle - side * 370 - 160, rise - 85), lower - 85,
             max(middle - side * 370 + 160, rise + 85), lower + 85)
         box(cell, MET1, rise - 85, lower, rise + 85, upper)
-        _sense_via_wide(cell, middle - side * 370, lower, mirrored=False)
-        _sense_via_wide(cell, rise, upper, mirrored=False)
+        via_pad(cell, middle - side * 370, lower, 320, 260, met2=False)
+        via_pad(cell, rise, upper, 320, 260, met2=False)
 
     # ends on the lines
     for x in (left, twin_right):
         for y in (tracks[0], tracks[2]):
-            _sense_via_wide(cell, x, y, mirrored=False)
+            via_pad(cell, x, y, 320, 260, met2=False)
     for x in (twin_left, right):
         for y in (tracks[1], tracks[3]):
-            _sense_via_wide(cell, x, y, mirrored=False)
+            via_pad(cell, x, y, 320, 260, met2=False)
     return tracks
 
 
 def _sense_devices(cell):
-    from drawing import DIFF, LI, LICON, NPC, NSDM, NWELL, POLY, PSDM, TAP
     i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
     tail = (i2[0] - 250, i2[0] - 1750)
     reset = (pmos[1] + 420, pmos[1])
@@ -409,59 +305,59 @@ def _sense_devices(cell):
     for top, bottom in (i1, i2):
         box(cell, DIFF, 1300, bottom, WIDTH - 1300, top)
     for top, bottom in (l1, l2):
-        _sense_pair(cell, DIFF, 1010, bottom, 2850, top)
-    _sense_pair(cell, DIFF, 315, tail[1], 995, tail[0])
-    _sense_pair(cell, DIFF, 1755, pmos[1], 2865, pmos[0])
-    _sense_pair(cell, DIFF, 375, reset[1], 1485, reset[0])
+        box(cell, DIFF, 1010, bottom, 2850, top, mirror=SENSE_MIDDLE)
+    box(cell, DIFF, 315, tail[1], 995, tail[0], mirror=SENSE_MIDDLE)
+    box(cell, DIFF, 1755, pmos[1], 2865, pmos[0], mirror=SENSE_MIDDLE)
+    box(cell, DIFF, 375, reset[1], 1485, reset[0], mirror=SENSE_MIDDLE)
 
     # diffusion contacts
     for top, bottom in (i1, i2):
         for x in (1440, 2220):
-            _sense_licons(cell, x, top, bottom)
-        _sense_licons(cell, SENSE_MIDDLE, top, bottom, mirrored=False)
+            licon_column(cell, x, top, bottom, mirror=SENSE_MIDDLE)
+        licon_column(cell, SENSE_MIDDLE, top, bottom)
     for top, bottom in (l1, l2):
         for x in (1150, 1830, 2610):
-            _sense_licons(cell, x, top, bottom)
+            licon_column(cell, x, top, bottom, mirror=SENSE_MIDDLE)
     for x in (440, 870):
-        _sense_licons(cell, x, *tail)
+        licon_column(cell, x, *tail, mirror=SENSE_MIDDLE)
     for x in (1880, 2310, 2740):
-        _sense_licons(cell, x, *pmos)
+        licon_column(cell, x, *pmos, mirror=SENSE_MIDDLE)
     for x in (500, 930, 1360):
-        _sense_licons(cell, x, *reset)
+        licon_column(cell, x, *reset, mirror=SENSE_MIDDLE)
 
     # input rows: the upper row's gates are contacted beside the dummies,
     # clear of the crossing above them
-    _sense_pair(cell, POLY, 1580, i1[1] - 260, 2080, i1[0] + 130)
+    box(cell, POLY, 1580, i1[1] - 260, 2080, i1[0] + 130, mirror=SENSE_MIDDLE)
     pad = i1[0] + 505
-    _sense_pair(cell, POLY, 2360, i1[1] - 130, 2860, pad + 165)
-    _sense_pair(cell, POLY, 2105, pad - 165, 2385, pad + 165)
-    _sense_pair(cell, POLY, 1580, i2[1] - 130, 2080, i2[0] + 260)
-    _sense_pair(cell, POLY, 2360, i2[1] - 440, 2860, i2[0] + 130)
+    box(cell, POLY, 2360, i1[1] - 130, 2860, pad + 165, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 2105, pad - 165, 2385, pad + 165, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 1580, i2[1] - 130, 2080, i2[0] + 260, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 2360, i2[1] - 440, 2860, i2[0] + 130, mirror=SENSE_MIDDLE)
 
     # latch rows; each row's dummy is joined to the input row's dummy by a
     # poly bridge, contacted between the rows
-    _sense_pair(cell, POLY, 1290, l1[1] - 130, 1590, i1[1] - 75)
-    _sense_pair(cell, POLY, 1290, i1[1] - 260, 2080, i1[1] - 75)
-    _sense_pair(cell, POLY, 2070, l1[1] - 440, 2370, l1[0] + 130)
-    _sense_pair(cell, POLY, 1290, i2[0] + 75, 1590, l2[0] + 130)
-    _sense_pair(cell, POLY, 1290, i2[0] + 75, 2080, i2[0] + 260)
-    _sense_pair(cell, POLY, 2070, l2[1] - 130, 2370, l2[0] + 440)
+    box(cell, POLY, 1290, l1[1] - 130, 1590, i1[1] - 75, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 1290, i1[1] - 260, 2080, i1[1] - 75, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 2070, l1[1] - 440, 2370, l1[0] + 130, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 1290, i2[0] + 75, 1590, l2[0] + 130, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 1290, i2[0] + 75, 2080, i2[0] + 260, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 2070, l2[1] - 130, 2370, l2[0] + 440, mirror=SENSE_MIDDLE)
 
     # tail, latch PMOS and reset PMOS gates
-    _sense_pair(cell, POLY, 580, tail[1] - 440, 730, tail[0] + 130)
-    _sense_pair(cell, POLY, 520, tail[1] - 440, 790, tail[1] - 110)
+    box(cell, POLY, 580, tail[1] - 440, 730, tail[0] + 130, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 520, tail[1] - 440, 790, tail[1] - 110, mirror=SENSE_MIDDLE)
     for x in (2020, 2450):
-        _sense_pair(cell, POLY, x, pmos[1] - 130, x + 150, pmos[0] + 505)
-    _sense_pair(cell, POLY, 2020, pmos[0] + 175, 2875, pmos[0] + 505)
+        box(cell, POLY, x, pmos[1] - 130, x + 150, pmos[0] + 505, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 2020, pmos[0] + 175, 2875, pmos[0] + 505, mirror=SENSE_MIDDLE)
     for x in (640, 1070):
-        _sense_pair(cell, POLY, x, pmos[1] - 130, x + 150, pmos[1] + 905)
-    _sense_pair(cell, POLY, 640, pmos[1] + 575, 1235, pmos[1] + 905)
+        box(cell, POLY, x, pmos[1] - 130, x + 150, pmos[1] + 905, mirror=SENSE_MIDDLE)
+    box(cell, POLY, 640, pmos[1] + 575, 1235, pmos[1] + 905, mirror=SENSE_MIDDLE)
 
     # poly contacts
     for x, y in ((2240, pad), (1440, l1[0] + 275), (2220, l1[1] - 275),
                  (2220, l2[0] + 275), (1440, l2[1] - 275), (2610, i2[1] - 275),
                  (655, tail[1] - 275), (2740, pmos[0] + 340), (1100, pmos[1] + 740)):
-        _sense_poly_contact(cell, x, y)
+        poly_contact(cell, x, y, tall=True, pad=False, mirror=SENSE_MIDDLE)
     for x0, y0, x1, y1 in ((2055, pad - 185, 2425, pad + 185),
                            (1255, l1[0] + 90, 1625, l1[0] + 460),
                            (2035, l2[0] + 90, 2405, l1[1] - 90),
@@ -469,22 +365,22 @@ def _sense_devices(cell):
                            (2425, i2[1] - 460, 2795, i2[1] - 90),
                            (470, tail[1] - 460, 840, tail[1] - 90),
                            (915, pmos[1] + 555, 1285, pmos[1] + 925)):
-        _sense_pair(cell, NPC, x0, y0, x1, y1)
+        box(cell, NPC, x0, y0, x1, y1, mirror=SENSE_MIDDLE)
     box(cell, NPC, 2555, pmos[0] + 155, WIDTH - 2555, pmos[0] + 525)
 
     # substrate taps beside the rows, joined to the dummies' vss on li
     taps = [(i1[0] - 1145, 1525), (l1[0] - 895, 1235), (l2[0] - 895, 1235),
             (i2[0] + 20, 1235)]
     for y, reach in taps:
-        _sense_pair(cell, TAP, 315, y, 735, y + 290)
-        _sense_pair(cell, LICON, 435, y + 60, 605, y + 230)
-        _sense_pair(cell, LI, 355, y + 60, reach, y + 230)
+        box(cell, TAP, 315, y, 735, y + 290, mirror=SENSE_MIDDLE)
+        box(cell, LICON, 435, y + 60, 605, y + 230, mirror=SENSE_MIDDLE)
+        box(cell, LI, 355, y + 60, reach, y + 230, mirror=SENSE_MIDDLE)
 
     # well tap above the reset PMOS
     well_tap = pmos[0] + 180
-    _sense_pair(cell, TAP, 800, well_tap, 1210, well_tap + 290)
-    _sense_pair(cell, LICON, 920, well_tap + 60, 1090, well_tap + 230)
-    _sense_pair(cell, LI, 840, well_tap + 60, 1565, well_tap + 230)
+    box(cell, TAP, 800, well_tap, 1210, well_tap + 290, mirror=SENSE_MIDDLE)
+    box(cell, LICON, 920, well_tap + 60, 1090, well_tap + 230, mirror=SENSE_MIDDLE)
+    box(cell, LI, 840, well_tap + 60, 1565, well_tap + 230, mirror=SENSE_MIDDLE)
 
     # implants and well
     nmos = gdstk.rectangle((0.19, (i2[1] - 125) / 1000), (5.81, (i1[0] + 125) / 1000))
@@ -498,7 +394,7 @@ def _sense_devices(cell):
     for shape in psdm:
         shape.layer, shape.datatype = PSDM
         cell.add(shape)
-    _sense_pair(cell, NSDM, 675, well_tap - 125, 1335, well_tap + 415)
+    box(cell, NSDM, 675, well_tap - 125, 1335, well_tap + 415, mirror=SENSE_MIDDLE)
     box(cell, PSDM, 250, pmos[1] - 125, WIDTH - 250, reset[0] + 125)
     box(cell, PSDM, 1630, reset[0] + 125, WIDTH - 1630, pmos[0] + 125)
     box(cell, NWELL, 0, pmos[1] - 180, WIDTH, i2[1] - 340)
@@ -506,27 +402,25 @@ def _sense_devices(cell):
 
 def _sense_local(cell):
     """li and met1 of each half, mirrored."""
-    from drawing import LI, MCON
-    pair = _sense_pair
     i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
     tail = (i2[0] - 250, i2[0] - 1750)
 
     # vss: dummy sources, dummy gates and substrate taps, all on li
-    pair(cell, LI, 1355, l1[0] + 110, 1525, i1[0] + 15)
-    pair(cell, LI, 1065, l1[0] + 110, 1525, l1[0] + 360)
-    pair(cell, LI, 1065, i2[0] + 80, 1235, l1[0] + 360)
-    pair(cell, LI, 1065, i2[0] + 80, 1525, l2[1] - 110)
-    pair(cell, LI, 1355, i2[1] - 15, 1525, l2[1] - 110)
-    pair(cell, LI, 785, tail[1] + 75, 955, tail[0] - 75)
-    pair(cell, LI, 785, i2[0] - 1095, 1525, i2[0] - 925)
+    box(cell, LI, 1355, l1[0] + 110, 1525, i1[0] + 15, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1065, l1[0] + 110, 1525, l1[0] + 360, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1065, i2[0] + 80, 1235, l1[0] + 360, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1065, i2[0] + 80, 1525, l2[1] - 110, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1355, i2[1] - 15, 1525, l2[1] - 110, mirror=SENSE_MIDDLE)
+    box(cell, LI, 785, tail[1] + 75, 955, tail[0] - 75, mirror=SENSE_MIDDLE)
+    box(cell, LI, 785, i2[0] - 1095, 1525, i2[0] - 925, mirror=SENSE_MIDDLE)
 
     # bl_drain: upper input drain to the inner S/D of the upper latch row,
     # on li; a line from there runs down over the latch row to the crossing
     jog = i1[1] - 300
-    pair(cell, LI, 2135, jog - 85, 2305, i1[0] + 15)
-    pair(cell, LI, 2135, jog - 85, 2695, jog + 85)
-    pair(cell, LI, 2525, l1[1] + 75, 2695, jog + 85)
-    _sense_mcon(cell, 2220, jog)
+    box(cell, LI, 2135, jog - 85, 2305, i1[0] + 15, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2135, jog - 85, 2695, jog + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2525, l1[1] + 75, 2695, jog + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 2220, jog, 230, 290, mirror=SENSE_MIDDLE)
 
     # blb_drain: middle S/D of the lower latch row to the lower input drain
     # and its reset PMOS on li; a line from the top of the latch row rises to
@@ -534,78 +428,77 @@ def _sense_local(cell):
     jog = l2[1] - 300
     turn = i2[1] - 510
     rise = l2[0] - 65
-    pair(cell, LI, 1745, jog - 85, 1915, rise + 85)
-    pair(cell, LI, 1745, jog - 85, 2305, jog + 85)
-    pair(cell, LI, 2135, turn - 85, 2305, jog + 85)
-    pair(cell, LI, 415, turn - 85, 2305, turn + 85)
-    pair(cell, LI, 415, pmos[1] + 45, 585, turn + 85)
-    _sense_mcon(cell, 1830, rise)
-    pair(cell, MET1, 1355, rise - 85, 1945, rise + 85)
+    box(cell, LI, 1745, jog - 85, 1915, rise + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1745, jog - 85, 2305, jog + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2135, turn - 85, 2305, jog + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 415, turn - 85, 2305, turn + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 415, pmos[1] + 45, 585, turn + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 1830, rise, 230, 290, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1355, rise - 85, 1945, rise + 85, mirror=SENSE_MIDDLE)
 
     # latch cross-coupling: between the latch rows each output steps one
     # column right on li, sa_q_n from the upper drain to the lower gate and
     # sa_qb_n from the upper gate to the lower drain
     upper_gate, lower_gate = l1[1] - 275, l2[0] + 275
-    pair(cell, LI, 1745, lower_gate - 85, 1915, l1[0] - 75)
-    pair(cell, LI, 1745, lower_gate - 85, 2305, lower_gate + 85)
-    _sense_mcon(cell, 2220, lower_gate)
-    pair(cell, MET1, 2135, l2[1] - 215, 2305, lower_gate)
-    pair(cell, LI, 2135, upper_gate - 85, 2695, upper_gate + 85)
-    pair(cell, LI, 2525, l2[1] - 555, 2695, upper_gate + 85)
-    _sense_mcon(cell, 2610, l2[1] - 470)
+    box(cell, LI, 1745, lower_gate - 85, 1915, l1[0] - 75, mirror=SENSE_MIDDLE)
+    box(cell, LI, 1745, lower_gate - 85, 2305, lower_gate + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 2220, lower_gate, 230, 290, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2135, l2[1] - 215, 2305, lower_gate, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2135, upper_gate - 85, 2695, upper_gate + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2525, l2[1] - 555, 2695, upper_gate + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 2610, l2[1] - 470, 230, 290, mirror=SENSE_MIDDLE)
 
     # sa_q_n and sa_qb_n down to the PMOS: each steps one column left
     # between the lower latch row and the lower input row, and again above
     # the PMOS
     q_step = pmos[0] + 290
     qb_step = pmos[0] + 610
-    pair(cell, MET1, 1745, l2[1] - 215, 2305, l2[1] - 45)
-    pair(cell, MET1, 1745, q_step - 85, 1915, l2[1] - 215)
-    pair(cell, MET1, 2135, l2[1] - 555, 2695, l2[1] - 385)
-    pair(cell, MET1, 2135, qb_step - 85, 2305, l2[1] - 555)
-    pair(cell, MET1, 1745, q_step - 85, 2395, q_step + 85)
-    pair(cell, LI, 2225, pmos[1] - 5, 2395, pmos[0] + 5)
-    _sense_mcons(cell, 2310, pmos[0] + 5, pmos[1] - 5)
-    pair(cell, MET1, 2195, pmos[1] - 80, 2425, q_step + 85)
-    pair(cell, MET1, 2225, pmos[1] - 510, 2395, q_step + 85)
-    pair(cell, MET1, 2135, qb_step - 85, 2855, qb_step + 85)
-    pair(cell, MET1, 2625, pmos[0] + 340, 2855, qb_step + 85)
-    _sense_mcon(cell, 2740, pmos[0] + 340)
+    box(cell, MET1, 1745, l2[1] - 215, 2305, l2[1] - 45, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1745, q_step - 85, 1915, l2[1] - 215, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2135, l2[1] - 555, 2695, l2[1] - 385, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2135, qb_step - 85, 2305, l2[1] - 555, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1745, q_step - 85, 2395, q_step + 85, mirror=SENSE_MIDDLE)
+    box(cell, LI, 2225, pmos[1] - 5, 2395, pmos[0] + 5, mirror=SENSE_MIDDLE)
+    mcon_column(cell, 2310, pmos[0] + 5, pmos[1] - 5, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2195, pmos[1] - 80, 2425, q_step + 85, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2225, pmos[1] - 510, 2395, q_step + 85, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2135, qb_step - 85, 2855, qb_step + 85, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2625, pmos[0] + 340, 2855, qb_step + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 2740, pmos[0] + 340, 230, 290, mirror=SENSE_MIDDLE)
 
     # reset drain of sa_q_n, below the PMOS, and the output across the foot
     foot = -SENSE_HEIGHT
-    pair(cell, LI, 1275, pmos[1] - 710, 1445, pmos[1] + 375)
-    pair(cell, MCON, 1275, pmos[1] - 710, 1445, pmos[1] - 540)
-    pair(cell, MET1, 1215, pmos[1] - 740, 2395, pmos[1] - 510)
-    pair(cell, MET1, 2315, foot, 2485, pmos[1] - 510)
+    box(cell, LI, 1275, pmos[1] - 710, 1445, pmos[1] + 375, mirror=SENSE_MIDDLE)
+    box(cell, MCON, 1275, pmos[1] - 710, 1445, pmos[1] - 540, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1215, pmos[1] - 740, 2395, pmos[1] - 510, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 2315, foot, 2485, pmos[1] - 510, mirror=SENSE_MIDDLE)
 
     # tail finger: source joined to the dummies' vss, drain up to the tail track
-    pair(cell, LI, 355, tail[1] + 75, 525, tail[0] - 75)
-    _sense_mcons(cell, 440, tail[0] - 75, tail[1] + 75)
-    pair(cell, MET1, 325, tail[1] + 15, 555, tail[0] + 15)
+    box(cell, LI, 355, tail[1] + 75, 525, tail[0] - 75, mirror=SENSE_MIDDLE)
+    mcon_column(cell, 440, tail[0] - 75, tail[1] + 75, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 325, tail[1] + 15, 555, tail[0] + 15, mirror=SENSE_MIDDLE)
 
     # sae: tail gate and reset gates down to the rail over the PMOS
     sae = pmos[1] + 740
-    _sense_mcon(cell, 655, tail[1] - 275)
-    pair(cell, MET1, 570, sae, 740, tail[1] - 275)
-    _sense_mcon(cell, 1100, sae)
+    mcon(cell, 655, tail[1] - 275, 230, 290, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 570, sae, 740, tail[1] - 275, mirror=SENSE_MIDDLE)
+    mcon(cell, 1100, sae, 230, 290, mirror=SENSE_MIDDLE)
 
     # vdd: PMOS sources down to the rail, well tap across to them
     vdd = pmos[1] - 190
     for x in (930, 1880, 2740):
-        pair(cell, LI, x - 85, vdd - 85, x + 85, pmos[0] + 5 if x > 1000 else pmos[1] + 375)
-        _sense_mcon(cell, x, vdd)
-    _sense_mcon(cell, 1480, pmos[0] + 325)
-    pair(cell, MET1, 1395, vdd, 1565, pmos[0] + 325)
-    pair(cell, MET1, 1350, vdd - 85, 2010, vdd + 85)
+        box(cell, LI, x - 85, vdd - 85, x + 85, pmos[0] + 5 if x > 1000 else pmos[1] + 375, mirror=SENSE_MIDDLE)
+        mcon(cell, x, vdd, 230, 290, mirror=SENSE_MIDDLE)
+    mcon(cell, 1480, pmos[0] + 325, 230, 290, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1395, vdd, 1565, pmos[0] + 325, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1350, vdd - 85, 2010, vdd + 85, mirror=SENSE_MIDDLE)
 
     # input gates of the lower row, fed from above
-    _sense_mcon(cell, 2610, i2[1] - 275)
+    mcon(cell, 2610, i2[1] - 275, 230, 290, mirror=SENSE_MIDDLE)
 
 
 def _sense_shared(cell):
     """Tail, rails, the bitlines and the three crossing pairs."""
-    from drawing import LI, MCON, MET2
     middle = SENSE_MIDDLE
     i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
 
@@ -618,47 +511,47 @@ def _sense_shared(cell):
     box(cell, LI, middle - 85, top_contact - 85, middle + 85, i1[0] + 15)
     box(cell, LI, middle - 85, i2[1] - 15, middle + 85, bottom_contact + 85)
     for y in (top_contact, bottom_contact):
-        _sense_mcon(cell, middle, y, mirrored=False)
+        mcon(cell, middle, y, 230, 290)
     box(cell, MET1, middle - 85, bottom_contact, middle + 85, top_contact)
     box(cell, MET2, 280, tail_track - 130, WIDTH - 280, tail_track + 130)
     for x in (440, middle, WIDTH - 440):
-        _sense_via(cell, x, tail_track, mirrored=False)
-    _sense_pair(cell, MET1, 355, tail_track, 525, i2[0] - 235)
+        via_pad(cell, x, tail_track, 260, 320, met2=False)
+    box(cell, MET1, 355, tail_track, 525, i2[0] - 235, mirror=SENSE_MIDDLE)
 
     # rails: vss in the middle of the output crossing, sae and vdd over and
     # under the PMOS
     vss, sae, vdd = SENSE_BANDS["outputs"], pmos[1] + 740, pmos[1] - 190
     for y in (vss, sae, vdd):
         box(cell, MET2, 0, y - 130, WIDTH, y + 130)
-    _sense_mcon(cell, 1440, vss)
-    _sense_via(cell, 1440, vss)
+    mcon(cell, 1440, vss, 230, 290, mirror=SENSE_MIDDLE)
+    via_pad(cell, 1440, vss, 260, 320, met2=False, mirror=SENSE_MIDDLE)
     for x in (655, 1100):
-        _sense_via(cell, x, sae)
+        via_pad(cell, x, sae, 260, 320, met2=False, mirror=SENSE_MIDDLE)
     for x in (930, 1480, 1880, 2740):
-        _sense_via(cell, x, vdd)
+        via_pad(cell, x, vdd, 260, 320, met2=False, mirror=SENSE_MIDDLE)
 
     # bl and blb: in at the top edge, across to the upper input gate, and
     # down a line beside the upper input row to the crossing over it. The
     # twin's line from the crossing runs down the same side to the lower
     # input gate of that side, fed along the gate's own pad.
     pad = i1[0] + 505
-    _sense_pair(cell, MET1, 860, pad, 1030, 0)
-    _sense_pair(cell, MET1, 565, pad - 85, 2355, pad + 85)
-    _sense_mcon(cell, 2240, pad)
+    box(cell, MET1, 860, pad, 1030, 0, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 565, pad - 85, 2355, pad + 85, mirror=SENSE_MIDDLE)
+    mcon(cell, 2240, pad, 230, 290, mirror=SENSE_MIDDLE)
     tracks = _sense_band(cell, SENSE_BANDS["bitlines"], 650, WIDTH - 1050)
-    _sense_pair(cell, MET1, 565, tracks[3] - 130, 735, pad)
+    box(cell, MET1, 565, tracks[3] - 130, 735, pad, mirror=SENSE_MIDDLE)
     feed = i2[1] - 275
-    _sense_pair(cell, MET1, 965, feed, 1135, tracks[0] + 130)
+    box(cell, MET1, 965, feed, 1135, tracks[0] + 130, mirror=SENSE_MIDDLE)
     for x in (1050, 2610):
-        _sense_via(cell, x, feed)
-    _sense_pair(cell, MET2, 890, feed - 130, 2770, feed + 130)
+        via_pad(cell, x, feed, 260, 320, met2=False, mirror=SENSE_MIDDLE)
+    box(cell, MET2, 890, feed - 130, 2770, feed + 130, mirror=SENSE_MIDDLE)
 
     # bl_drain and blb_drain over the upper latch row. Each net's lines run
     # the full height of the band, so both crossovers are screened alike from
     # the latch gates beside them.
     tracks = _sense_band(cell, SENSE_BANDS["drains"], 2220, WIDTH - 1440)
-    _sense_pair(cell, MET1, 2135, tracks[3] - 130, 2305, i1[1] - 300)
-    _sense_pair(cell, MET1, 1355, l2[0] - 150, 1525, tracks[0] + 130)
+    box(cell, MET1, 2135, tracks[3] - 130, 2305, i1[1] - 300, mirror=SENSE_MIDDLE)
+    box(cell, MET1, 1355, l2[0] - 150, 1525, tracks[0] + 130, mirror=SENSE_MIDDLE)
     box(cell, MET1, 2220, tracks[2] - 130, 2630, tracks[2] + 130)
     box(cell, MET1, WIDTH - 2630, tracks[0] - 130, WIDTH - 2220, tracks[0] + 130)
 
@@ -670,7 +563,6 @@ def _sense_shared(cell):
 
 
 def draw_sense_amp():
-    from drawing import MET2
     cell = gdstk.Cell("sense_amp")
     _sense_devices(cell)
     _sense_local(cell)
@@ -698,14 +590,12 @@ def draw_sense_amp():
 # rst_node on met1.
 def _latch_bridge(cell, left, right, y, pad):
     """Poly bar joining two gates under the PMOS strip, with its contact at pad."""
-    from drawing import NPC, POLY
     box(cell, POLY, left, y - 75, right, y + 75)
-    _write_poly_contact(cell, pad, y - 170, tall=False)
+    poly_contact(cell, pad, y - 170, tall=False)
     box(cell, NPC, pad - 185, y - 355, pad + 185, y + 15)
 
 
 def draw_output_latch():
-    from drawing import LI, NPC, NSDM, NWELL, POLY, PSDM
     cell = gdstk.Cell("output_latch")
     height = 4275
     n_top, p_top = -315, -1760
@@ -734,42 +624,42 @@ def draw_output_latch():
     # diffusion contacts
     q_x, supply_x, set_pmos, set_nmos = 1015, 1445, 2395, 1965
     for x in (q_x, supply_x, WIDTH - supply_x, WIDTH - q_x):
-        _write_licons(cell, x, p_rows)
+        licons(cell, x, p_rows)
         box(cell, LI, x - 85, p_rows[-1] - 165, x + 85, p_rows[0] + 165)
-    _write_licons(cell, WIDTH // 2, p_rows[:2])
+    licons(cell, WIDTH // 2, p_rows[:2])
     box(cell, LI, WIDTH // 2 - 85, p_rows[1] - 165, WIDTH // 2 + 85, p_rows[0] + 165)
     for x in (q_x, supply_x, set_nmos, WIDTH // 2, WIDTH - set_nmos, WIDTH - supply_x, WIDTH - q_x):
-        _write_licons(cell, x, n_rows)
+        licons(cell, x, n_rows)
         box(cell, LI, x - 85, n_rows[1] - 165, x + 85, n_rows[0] + 165)
     for x in (set_pmos, WIDTH - set_pmos):
-        _write_licons(cell, x, p_rows[:1])
+        licons(cell, x, p_rows[:1])
 
     # supplies and taps
     for x in (supply_x, WIDTH // 2, WIDTH - supply_x):
-        _write_mcon(cell, x, n_rows[0], 320, 260)
-        _write_via(cell, x, n_rows[0])
-        _write_mcon(cell, x, p_rows[0], 320, 260)
-        _write_via(cell, x, p_rows[0])
+        mcon(cell, x, n_rows[0], 320, 260)
+        via_pad(cell, x, n_rows[0])
+        mcon(cell, x, p_rows[0], 320, 260)
+        via_pad(cell, x, p_rows[0])
     for x in (475, WIDTH - 475):
-        _write_tap(cell, x - 145, x + 145, n_top - 420, [x], PSDM)
+        tap(cell, x - 145, x + 145, n_top - 420, [x], PSDM)
         box(cell, LI, x - 85, n_top - 420, x + 85, n_rows[0] + 165)
-        _write_mcon(cell, x, n_rows[0], 260, 320)
-        _write_via(cell, x, n_rows[0], upright=True)
-        _write_tap(cell, x - 145, x + 145, p_top - 420, [x], NSDM)
+        mcon(cell, x, n_rows[0], 260, 320)
+        via_pad(cell, x, n_rows[0], 260, 320)
+        tap(cell, x - 145, x + 145, p_top - 420, [x], NSDM)
         box(cell, LI, x - 85, p_top - 420, x + 85, p_rows[0] + 165)
-        _write_mcon(cell, x, p_rows[0], 260, 320)
-        _write_via(cell, x, p_rows[0], upright=True)
+        mcon(cell, x, p_rows[0], 260, 320)
+        via_pad(cell, x, p_rows[0], 260, 320)
 
     # outputs, down to the bottom edge
     for x in (q_x, WIDTH - q_x):
         box(cell, LI, x - 85, p_rows[0], x + 85, n_rows[1])
-        _write_mcon(cell, x, p_rows[-1], 230, 370)
+        mcon(cell, x, p_rows[-1], 230, 370)
         box(cell, MET1, x - 85, -height, x + 85, p_rows[-1])
 
     # inputs, from the top edge across the NMOS to their gates in the gap
     for line, column in ((SA_Q_X, set_input), (SA_QB_X, reset_input)):
-        _write_poly_contact(cell, column, gap_row, tall=True)
-        _write_mcon(cell, column, gap_row, 290, 290)
+        poly_contact(cell, column, gap_row, tall=True)
+        mcon(cell, column, gap_row, 290, 290)
         box(cell, MET1, line - 85, gap_row - 85, line + 85, 0)
         box(cell, MET1, min(line, column) - 85, gap_row - 145, max(line, column) + 85, gap_row + 145)
     box(cell, NPC, set_input - 185, gap_row - 185, reset_input + 185, gap_row + 185)
@@ -786,10 +676,10 @@ def draw_output_latch():
     box(cell, LI, reset_nmos - 85, gap_row - 85, reset_nmos + 85, n_rows[1])
     box(cell, LI, reset_pmos - 85, gap_row - 85, reset_nmos + 85, gap_row + 85)
     box(cell, LI, reset_pmos - 85, p_rows[0] - 165, reset_pmos + 85, gap_row + 85)
-    _write_mcon(cell, reset_pmos, p_rows[0], 230, 370)
+    mcon(cell, reset_pmos, p_rows[0], 230, 370)
     box(cell, MET1, reset_pmos - 70, pad_row, reset_pmos + 70, p_rows[0])
     box(cell, MET1, 1705, pad_row - 70, reset_pmos + 70, pad_row + 70)
-    _write_mcon(cell, 1705, pad_row, 290, 290)
+    mcon(cell, 1705, pad_row, 290, 290)
 
     # RAILS AND PORTS
     for name, y in (("vss", n_rows[0]), ("vdd", p_rows[0])):
