@@ -3,7 +3,8 @@ PYTHON := python3
 VENV := $(BUILD)/venv
 CONFIG := signoff/batram.toml
 
-GENERATED := cells/sram_core.spice cells/batram.spice benches/read.vec \
+GENERATED := cells/sram_core.spice cells/batram.spice benches/energy/batram_metered.spice \
+	benches/read.vec \
 	benches/read_schedule.inc benches/array_start.inc benches/core_start.inc \
 	benches/retention/retention.vec benches/retention/retention_schedule.inc
 
@@ -14,7 +15,7 @@ all: $(BUILD)/rtl/bist_cosim.so layout
 # GENERATED NETLISTS AND STIMULUS
 netlists:
 	$(PYTHON) scripts/gen_core.py cells/sram_core.spice
-	$(PYTHON) scripts/gen_batram.py cells/batram.spice
+	$(PYTHON) scripts/gen_batram.py cells/batram.spice benches/energy/batram_metered.spice
 	$(PYTHON) benches/read_stimulus.py benches
 	$(PYTHON) benches/array_start.py benches
 	$(PYTHON) benches/retention/stimulus.py benches/retention
@@ -24,7 +25,8 @@ check-generated:
 	rm -rf $(BUILD)/generated
 	mkdir -p $(BUILD)/generated
 	$(PYTHON) scripts/gen_core.py $(BUILD)/generated/sram_core.spice
-	$(PYTHON) scripts/gen_batram.py $(BUILD)/generated/batram.spice
+	$(PYTHON) scripts/gen_batram.py $(BUILD)/generated/batram.spice \
+		$(BUILD)/generated/batram_metered.spice
 	$(PYTHON) benches/read_stimulus.py $(BUILD)/generated
 	$(PYTHON) benches/array_start.py $(BUILD)/generated
 	$(PYTHON) benches/retention/stimulus.py $(BUILD)/generated
