@@ -597,25 +597,30 @@ def _latch_bridge(cell, left, right, y, pad):
 
 def draw_output_latch():
     cell = gdstk.Cell("output_latch")
-    height = 4275
-    n_top, p_top = -315, -1760
-    n_bottom, p_bottom = n_top - 840, p_top - 1680
-    n_rows, p_rows = [n_top - 210, n_top - 630], [p_top - 210 - 420 * row for row in range(4)]
+    p_input, p_output, n_input = 1000, 840, 630    # widths of cells/output_latch.spice
+    n_top = -315
+    n_bottom = n_top - n_input
+    # The input gates' contacts between the strips keep 0.19 um from the NMOS
+    # and 0.235 um from the PMOS diffusion, and the n-well 0.655 um from the foot.
+    p_top = n_bottom - 595
+    p_bottom = p_top - max(p_input, p_output)
+    height = 835 - p_bottom
+    n_row, p_rows = n_top - 210, [p_top - 210, p_top - min(p_input, p_output) + 210]
     gap_row, bar_row = n_bottom - 275, p_bottom - 150
     pad_row, wire_row = bar_row - 170, bar_row - 510
 
     # STRIPS
-    p_gates = _write_strip(cell, 890, p_top, [265, 1680, 800, 420, 430, 840, 330, 840, 430, 420, 800, 1680, 265], PSDM)
-    _write_strip(cell, 890, n_top, [265, 840, 265], NSDM)
-    _write_strip(cell, 1840, n_top, [265, 840, 430, 840, 330, 840, 430, 840, 265], NSDM)
-    _write_strip(cell, 4430, n_top, [265, 840, 265], NSDM)
+    p_gates = _write_strip(cell, 890, p_top, [265, p_output, 800, 420, 430, p_input, 330, p_input, 430, 420, 800, p_output, 265], PSDM)
+    _write_strip(cell, 890, n_top, [265, 420, 265], NSDM)
+    _write_strip(cell, 1840, n_top, [265, 420, 430, n_input, 330, n_input, 430, 420, 265], NSDM)
+    _write_strip(cell, 4430, n_top, [265, 420, 265], NSDM)
     box(cell, NWELL, 0, p_bottom - 180, WIDTH, p_top + 180)
     q_inverter, set_feedback, set_input, reset_input, reset_feedback, qb_inverter = \
         [(left + right) // 2 for left, right in p_gates]
 
     # gate poly, shared by both strips
     for column in (set_input, reset_input):
-        box(cell, POLY, column - 75, p_top - 840 - 130, column + 75, n_top + 130)
+        box(cell, POLY, column - 75, p_bottom - 130, column + 75, n_top + 130)
     for column in (q_inverter, set_feedback, reset_feedback, qb_inverter):
         box(cell, POLY, column - 75, bar_row, column + 75, n_top + 130)
     _latch_bridge(cell, q_inverter - 75, set_feedback + 75, bar_row, 1705)
@@ -626,25 +631,24 @@ def draw_output_latch():
     for x in (q_x, supply_x, WIDTH - supply_x, WIDTH - q_x):
         licons(cell, x, p_rows)
         box(cell, LI, x - 85, p_rows[-1] - 165, x + 85, p_rows[0] + 165)
-    licons(cell, WIDTH // 2, p_rows[:2])
-    box(cell, LI, WIDTH // 2 - 85, p_rows[1] - 165, WIDTH // 2 + 85, p_rows[0] + 165)
+    licons(cell, WIDTH // 2, p_rows)
+    box(cell, LI, WIDTH // 2 - 85, p_rows[-1] - 165, WIDTH // 2 + 85, p_rows[0] + 165)
     for x in (q_x, supply_x, set_nmos, WIDTH // 2, WIDTH - set_nmos, WIDTH - supply_x, WIDTH - q_x):
-        licons(cell, x, n_rows)
-        box(cell, LI, x - 85, n_rows[1] - 165, x + 85, n_rows[0] + 165)
+        licons(cell, x, [n_row])
+        box(cell, LI, x - 85, n_row - 165, x + 85, n_row + 165)
     for x in (set_pmos, WIDTH - set_pmos):
         licons(cell, x, p_rows[:1])
 
     # supplies and taps
     for x in (supply_x, WIDTH // 2, WIDTH - supply_x):
-        mcon(cell, x, n_rows[0], 320, 260)
-        via_pad(cell, x, n_rows[0])
+        mcon(cell, x, n_row, 320, 260)
+        via_pad(cell, x, n_row)
         mcon(cell, x, p_rows[0], 320, 260)
         via_pad(cell, x, p_rows[0])
     for x in (475, WIDTH - 475):
-        tap(cell, x - 145, x + 145, n_top - 420, [x], PSDM)
-        box(cell, LI, x - 85, n_top - 420, x + 85, n_rows[0] + 165)
-        mcon(cell, x, n_rows[0], 260, 320)
-        via_pad(cell, x, n_rows[0], 260, 320)
+        tap(cell, x - 145, x + 145, n_row, [x], PSDM)
+        mcon(cell, x, n_row, 260, 320)
+        via_pad(cell, x, n_row, 260, 320)
         tap(cell, x - 145, x + 145, p_top - 420, [x], NSDM)
         box(cell, LI, x - 85, p_top - 420, x + 85, p_rows[0] + 165)
         mcon(cell, x, p_rows[0], 260, 320)
@@ -652,7 +656,7 @@ def draw_output_latch():
 
     # outputs, down to the bottom edge
     for x in (q_x, WIDTH - q_x):
-        box(cell, LI, x - 85, p_rows[0], x + 85, n_rows[1])
+        box(cell, LI, x - 85, p_rows[0], x + 85, n_row)
         mcon(cell, x, p_rows[-1], 230, 370)
         box(cell, MET1, x - 85, -height, x + 85, p_rows[-1])
 
@@ -665,7 +669,7 @@ def draw_output_latch():
     box(cell, NPC, set_input - 185, gap_row - 185, reset_input + 185, gap_row + 185)
 
     # set_node, on li under the PMOS to the QB side's bar
-    box(cell, LI, set_nmos - 85, gap_row - 85, set_nmos + 85, n_rows[1])
+    box(cell, LI, set_nmos - 85, gap_row - 85, set_nmos + 85, n_row)
     box(cell, LI, set_nmos - 85, gap_row - 85, set_pmos + 85, gap_row + 85)
     box(cell, LI, set_pmos - 85, wire_row - 85, set_pmos + 85, gap_row + 85)
     box(cell, LI, set_pmos - 85, wire_row - 85, WIDTH - 1705 + 85, wire_row + 85)
@@ -673,7 +677,7 @@ def draw_output_latch():
 
     # rst_node, on met1 under the PMOS to the Q side's bar
     reset_pmos, reset_nmos = WIDTH - set_pmos, WIDTH - set_nmos
-    box(cell, LI, reset_nmos - 85, gap_row - 85, reset_nmos + 85, n_rows[1])
+    box(cell, LI, reset_nmos - 85, gap_row - 85, reset_nmos + 85, n_row)
     box(cell, LI, reset_pmos - 85, gap_row - 85, reset_nmos + 85, gap_row + 85)
     box(cell, LI, reset_pmos - 85, p_rows[0] - 165, reset_pmos + 85, gap_row + 85)
     mcon(cell, reset_pmos, p_rows[0], 230, 370)
@@ -682,7 +686,7 @@ def draw_output_latch():
     mcon(cell, 1705, pad_row, 290, 290)
 
     # RAILS AND PORTS
-    for name, y in (("vss", n_rows[0]), ("vdd", p_rows[0])):
+    for name, y in (("vss", n_row), ("vdd", p_rows[0])):
         box(cell, MET2, 0, y - 130, WIDTH, y + 130)
         port(cell, MET2, name, 0, y - 130, 300, y + 130)
     port(cell, MET1, "set_n", SA_Q_X - 85, -300, SA_Q_X + 85, 0)

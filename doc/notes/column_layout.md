@@ -33,18 +33,28 @@ The cell is 0.65 um taller than the 4 um planned for the column cells. The stack
 
 ## Output latch
 
-The output latch is 6.00 by 4.275 um, 0.275 um over the plan. Its NMOS strip lies on top and its PMOS strip below it in an n-well band across the whole width. The n-well keeps 0.65 um from the bottom edge, half the well spacing, and the room above the bottom edge carries the latch's cross-coupling.
+The output latch is 6.00 by 3.375 um, 0.625 um under the plan. Its NMOS strip lies on top and its PMOS strip below it in an n-well band across the whole width. The n-well keeps 0.655 um from the bottom edge, half the well spacing, and the room above the bottom edge carries the latch's cross-coupling.
+
+The height is the sum of its parts, from the top down:
+
+- 0.315 um above the NMOS strip, so that its NSDM keeps half the implant spacing from the edge,
+- the NMOS strip, 0.63 um for the input devices (the feedback and inverter NMOS are 0.42 um and hang from the same top line),
+- 0.595 um between the strips, where the input gates are contacted (a poly contact must keep 0.19 um from n diffusion and 0.235 um from p diffusion),
+- the PMOS strip, 1.0 um for the input devices (the inverter PMOS are 0.84 um and the feedback PMOS 0.42 um),
+- 0.835 um under it, the n-well's 0.18 um enclosure and its 0.655 um from the bottom edge.
+
+Before the devices were resized the strips were 0.84 and 1.68 um (Output latch, Sizing).
 
 The six gate columns are, from the left, the Q inverter, the set NAND's feedback and input, the reset NAND's input and feedback, and the QB inverter. Every gate is shared by both strips. The NMOS strip is cut in three, because each inverter's NMOS needs a vss end beside a NAND stack that ends in its output node. The inputs run straight down from the top edge at SA_Q_X and SA_QB_X onto the two input gates, which are contacted between the strips.
 
-Each feedback gate shares its poly with the inverter gate beside it, through a poly bar under the PMOS strip. set_node and rst_node cross under the PMOS strip, set_node on li and rst_node on met1. The NMOS of each NAND stack has its input device at the vss end, as the schematic says. Taps at both ends hold every diffusion within 2.4 um of a tap contact of its own well, by the drawn coordinates.
+Each feedback gate shares its poly with the inverter gate beside it, through a poly bar under the PMOS strip. set_node and rst_node cross under the PMOS strip, set_node on li and rst_node on met1. The NMOS of each NAND stack has its input device at the vss end, as the schematic says. The p-taps sit on the vss contact row, so their PSDM keeps 0.56 um from the PMOS strip's. Taps at both ends hold every diffusion within 2.6 um of a tap contact of its own well, by the drawn coordinates.
 
 | Net | Layer | Where |
 |---|---|---|
 | set_n, reset_n | met1, 170 nm, vertical | x = 2400 and 3600 nm, from the top edge to the input gates |
 | q, qb | met1, 170 nm, vertical | x = 1015 and 4985 nm, from the output contacts to the bottom edge |
 | vss | met2, 260 nm | y = -525 nm, whole width |
-| vdd | met2, 260 nm | y = -1970 nm, whole width |
+| vdd | met2, 260 nm | y = -1750 nm, whole width |
 
 ## Edges
 
@@ -58,20 +68,22 @@ Sign-off checks on a scratch configuration that includes signoff/column.limits.t
 |---|---|---|
 | drc, KLayout sky130A_mr.drc and Magic full rules | no violation | no violation |
 | lvs, Magic and netgen | 14 devices and 8 ports match | 12 devices and 6 ports match |
-| pex, wiring | 10.43 fF | 6.48 fF |
-| area | 27.90 um2 | 25.65 um2 |
+| pex, wiring | 10.43 fF | 5.54 fF |
+| area | 27.90 um2 | 20.25 um2 |
 
-Abutment was checked with the kit's KLayout deck on scratch top cells, flattened (`klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd feol=1 -rd beol=1 -rd offgrid=1`). Three copies of each cell side by side at the 6.00 um pitch gave no violation. The core from `make layout` with 16 write drivers under its foot (the write driver's top edge on the core's y = -2340 nm line) gave no violation either.
+The output latch's column is from `signoff run signoff/column.toml --only drc,lvs,pex` on the resized latch (6.48 fF of wiring and 25.65 um2 before).
 
-The project rows are in signoff/column.toml, each on one cell alone at every corner, from `signoff run signoff/column.toml --only spec` on the extracted cells:
+Abutment was checked with the kit's KLayout deck on scratch top cells, flattened (`klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd feol=1 -rd beol=1 -rd offgrid=1`). Three copies of each cell side by side at the 6.00 um pitch gave no violation. The core from `make layout` with 16 write drivers under its foot (the write driver's top edge on the core's y = -2340 nm line) gave no violation either. The resized output latch was checked the same way, three copies side by side under three sense amplifiers with each amplifier's foot on the latch's top edge, and gave no violation. The same cell at a 5.80 um pitch gave 8, so the deck saw the shapes.
+
+The project rows are in signoff/column.toml, each on one cell alone at every corner, from `signoff run signoff/column.toml --only spec` on the extracted cells. The latch times are from that run on the resized latch (before: 0.254, 0.363, 0.184, 0.304 and 0.309 ns in the order of the table):
 
 | Corner | Write flip time (ns), limit 1.0 | Latch time (ns), limit 0.40 |
 |---|---|---|
-| tt | 0.352 | 0.254 |
-| ss_hot | 0.567 | 0.363 |
-| ff_cold | 0.227 | 0.184 |
-| fastn_hot | 0.421 | 0.304 |
-| slown_cold | 0.443 | 0.309 |
+| tt | 0.352 | 0.246 |
+| ss_hot | 0.567 | 0.358 |
+| ff_cold | 0.227 | 0.180 |
+| fastn_hot | 0.421 | 0.287 |
+| slown_cold | 0.443 | 0.308 |
 
 ## Testbenches
 
@@ -87,7 +99,9 @@ benches/column/output_latch_delay.sp clears the latch with reset_n, then sets it
 | fastn_hot | 0.261 | 0.245 | 0.264 |
 | slown_cold | 0.243 | 0.244 | 0.268 |
 
-The extracted latch is 13 to 16% slower than its schematic in this bench (0.254 against 0.220 ns at tt, 0.363 against 0.314 ns at ss_hot).
+The table was made on the latch as first sized. We repeated the comparison on the resized latch's schematic, and camp at 30 fF still gives the longer time at every corner (0.202 against 0.195 ns at tt, 0.290 against 0.280 ns at ss_hot, 0.149 against 0.142 ns at ff_cold, 0.236 against 0.235 ns at fastn_hot, 0.252 against 0.233 ns at slown_cold, the same two benches on a scratch configuration with both cells on their schematics, `signoff sim <scratch> output_latch_delay offset --samples 0`).
+
+The extracted latch is 21 to 24% slower than its schematic in this bench (0.246 against 0.202 ns at tt, 0.358 against 0.290 ns at ss_hot). It was 13 to 16% slower before the resizing (0.254 against 0.220 ns at tt, 0.363 against 0.314 ns at ss_hot), because the wiring has not shrunk with the gates.
 
 ## Fault
 
@@ -113,4 +127,8 @@ We tried the fault on the macro with a `[[cell]]` entry for write_driver's layou
 - The output latch's bar contacts (poly.2 and LVS). Each contact pad sat 35 nm below its poly bar instead of on it, which left both latch nodes split from their gates. The pads now overlap the bars.
 - NSDM 125 nm from the output latch's top edge. The sense amplifier above is drawn on its own, so every edge keeps half the implant spacing. The latch moved 65 nm down.
 - met1 notch between an input line and its gate contact (m1.2). The jog was narrower than the contact's met1, which left a 130 nm slot between the line and the pad. The jog is now as high as the pad.
+- psdm.1 between the output latch's p-taps and the PMOS strip's implant, 0.305 um apart, once the resized strips moved closer together. The p-taps moved 210 nm up onto the vss contact row.
+- li.3 between the input NMOS's shared source and the input gate contacts (Magic and KLayout). Two contacts in the 0.63 um source brought its li within 114 nm of the contacts' li, diagonally. The source has one contact, on the vss row.
+- Poly contact to p diffusion (Magic, licon.9 and psdm.5a). With 0.55 um between the strips the input gate contacts were 0.19 um from the PMOS diffusion, where 0.235 um is needed. The gap between the strips is 0.595 um.
+- Diffusion contacts outside a narrower device (licon.5a and licon.5c, Magic). With the output PMOS narrower than the input PMOS, the lower contact row followed the strip's bottom edge and fell outside the output devices. The rows now follow the narrower device.
 - The first write bench combined its checks with `and` in a `let`, which ngspice does not evaluate there, so the run stopped on a missing vector. The checks moved into the `if`.
