@@ -7,9 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, box,
-                     licon_column, licons, mcon, mcon_column, poly_contact, port, tap,
-                     via_pad)
+from drawing import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA,
+                     box, licon_column, licons, mcon, poly_contact, port, square, tap, via_pad)
 
 # COLUMN FRAME (nm)
 # Each cell is one column wide, its top edge at y = 0. Under the core's foot
@@ -222,363 +221,427 @@ def draw_write_driver():
 
 # SENSE AMPLIFIER
 # The left half (bl side) is drawn once and mirrored about x = 3000, so every
-# net of the bl side has the shapes of its blb twin. Nets of neither side
-# (tail, sae, vdd, vss) are drawn once, symmetric in themselves. Three twin
-# pairs must cross from one half to the other: bl and blb above the upper
-# input row, bl_drain and blb_drain over the upper latch row, and sa_q_n and
-# sa_qb_n over the lower input row. Each pair runs on met2 tracks that swap
-# at x = 3000, so each track is half one net and half its twin. Only the
-# crossovers in the middle are not mirror images, and each pair has two that
-# are mirror images of each other (_sense_band).
+# net of the bl side has the shapes of its blb twin. Both pairs are common
+# centroids on two strips that run down the cell, one in each half, with the
+# gates across the strips: the input pair dummy-A-B-dummy beside
+# dummy-B-A-dummy, and under it the latch NMOS pair in the same pattern. A
+# tail finger closes each latch strip. The gates are contacted in the gaps
+# between the strips. Three twin pairs cross the middle: the bitlines above
+# the input strips, the internal nodes between the input and latch strips and
+# the outputs over the latch gap, the last two each in a band of four met2
+# tracks (_sense_band). The internal nodes' lines stand near the gap, so that
+# their band is short.
 SENSE_MIDDLE = WIDTH // 2
+SENSE_INPUT = (300, 2300)             # left input strip, x
+SENSE_LATCH = (300, 1800)             # left latch strip, x
+SENSE_HEIGHT = 9020
 
-# Diffusion rows, top and bottom (nm). The input and latch pairs are each a
-# two-row common centroid: I1 and L1 hold A on the left, L2 and I2 on the right.
-# In L1 the inner S/D is the source and in L2 the drain, so the strips under
-# the drain crossing over L1 are bl_drain and blb_drain themselves.
-SENSE_I1 = (-825, -2825)
-SENSE_L1 = (-3425, -4925)
-SENSE_L2 = (-6015, -7515)
-SENSE_I2 = (-8215, -10215)
-SENSE_P = (-11495, -12495)
-SENSE_HEIGHT = 13315
+# Rows of the left strips, top and bottom (nm). The right strips hold the
+# twin of each net.
+SENSE_ROWS = {
+    "vss_top": (-330, -610),
+    "dummy_top": (-610, -1110),
+    "drain_a": (-1110, -1390),                # bl_drain
+    "gate_a": (-1390, -1890),                 # bl
+    "tail": (-1890, -2170),
+    "gate_b": (-2170, -2670),                 # blb
+    "drain_b": (-2670, -2950),                # blb_drain
+    "dummy_mid": (-2950, -3450),
+    "vss_mid": (-3450, -3810),                # input strip ends 80 nm short of the latch dummy
+    "latch_dummy_top": (-3810, -4110),
+    "source_top": (-4110, -4390),             # bl_drain
+    "latch_gate_top": (-4390, -4690),         # sa_qb_n
+    "drain_top": (-4690, -4970),              # sa_q_n
+    "drain_bottom": (-5240, -5520),           # sa_qb_n
+    "latch_gate_bottom": (-5520, -5820),      # sa_q_n
+    "source_bottom": (-5820, -6100),          # blb_drain
+    "latch_dummy_bottom": (-6100, -6400),
+    "vss_bottom": (-6400, -6680),
+    "tail_gate": (-6680, -6830),
+    "tail_drain": (-6830, -7110),
+}
+SENSE_VSS_MID = -3630                 # contact row of vss_mid, in the latch strip's part
+SENSE_PMOS = (-7705, -8705)
+SENSE_RESET = (-7705, -8125)
 
-# Centres of the crossing pairs' four tracks. The vss rail runs between the
-# output pair's two crossovers, so both see it at the same distance.
-SENSE_BANDS = {"bitlines": -1825, "drains": -4175, "outputs": -9215}
+# Lines down the left half (x) and the rails (y)
+SENSE_BL = 1750                       # bl from the top edge to its upper gate
+SENSE_BL_LOWER = 3330                 # bl down to its lower gate, in the right half
+SENSE_TAIL_LINE = 190
+SENSE_VSS_LINE = 520
+SENSE_BLB_DRAIN = 920
+SENSE_BL_DRAIN = 2150
+SENSE_Q = 1760
+SENSE_QB = 2200
+SENSE_RAILS = {"vss": -1450, "sae": -7385, "vdd": -8805}
+SENSE_LOWER_GATE = -2390              # lower gate contacts, high in their row
+SENSE_BANDS = {"drains": -3530, "outputs": -5255}      # middle of each band
 
 
-def _sense_band(cell, centre, left, right, middle_gap=0):
+def _sense_centre(row):
+    top, bottom = SENSE_ROWS[row]
+    return (top + bottom) // 2
+
+
+def _sense_row_contacts(cell, row, xs, left, right):
+    """Diffusion contacts of one row of a strip at xs, and the row's li from left to right."""
+    y = _sense_centre(row)
+    for x in xs:
+        licons(cell, x, [y], mirror=SENSE_MIDDLE)
+    box(cell, LI, left, y - 85, right, y + 85, mirror=SENSE_MIDDLE)
+    return y
+
+
+def _sense_stack(cell, x, y, mirror=None):
+    """li to met2 through met1 at one point."""
+    square(cell, MCON, x, y, 85, mirror)
+    square(cell, VIA, x, y, 75, mirror)
+    box(cell, MET1, x - 160, y - 130, x + 160, y + 130, mirror)
+    box(cell, MET2, x - 160, y - 130, x + 160, y + 130, mirror)
+
+
+def _sense_gate_pad(cell, x, y, li_top):
+    """Poly contact on a tall pad in the latch gap, its li only 85 nm below the contact."""
+    box(cell, POLY, x - 135, y - 165, x + 135, y + 165, SENSE_MIDDLE)
+    square(cell, LICON, x, y, 85, SENSE_MIDDLE)
+    box(cell, LI, x - 170, y - 85, x + 170, li_top, SENSE_MIDDLE)
+
+
+def _sense_band(cell, middle_y, left, right, mirrored=False):
     """One twin pair across the middle on four met2 tracks.
 
-    The bl-side net meets its left line at x = left and its right line at
-    x = right; its twin meets the mirror images. On the upper two tracks the
-    bl-side net steps down in met2 at x = 3000 while its twin passes under in
-    met1; the lower two tracks hold the mirror image of that crossover, so
-    each net steps down once and passes under once."""
+    The bl-side net has its lines at x = left and right, its twin at the
+    mirror images. Every track carries one net on one side of the middle and
+    its twin on the other. In the upper pair of tracks one net steps down in
+    met2 at x = 3000 while its twin passes under on met1 and turns up on the
+    far side; the lower pair is the mirror image of the upper one in the
+    band's middle line, with the twins exchanged, so each net crosses once
+    over and once under. With mirrored, the band is drawn as its mirror image
+    about x = 3000, which turns the crossovers at x = 2630 and gives each net
+    the other's part of them."""
     middle = SENSE_MIDDLE
-    half = 200 + middle_gap // 2
-    tracks = [centre + half + 400, centre + half, centre - half, centre - half - 400]
     twin_left, twin_right = WIDTH - right, WIDTH - left
+    tracks = [middle_y + 560, middle_y + 200, middle_y - 200, middle_y - 560]
 
-    def segment(x0, x1, y):
-        box(cell, MET2, x0, y - 130, x1, y + 130)
+    def rect(layer, x0, y0, x1, y1):
+        if mirrored:
+            x0, x1 = WIDTH - x1, WIDTH - x0
+        box(cell, layer, x0, y0, x1, y1)
+
+    def pad(x, y, met1_x, met1_y):
+        rect(VIA, x - 75, y - 75, x + 75, y + 75)
+        rect(MET1, x - met1_x, y - met1_y, x + met1_x, y + met1_y)
+        rect(MET2, x - 160, y - 130, x + 160, y + 130)
 
     # track segments: the bl-side net on the left of tracks 0 and 2 and the
     # right of tracks 1 and 3, its twin elsewhere
-    segment(left - 160, middle + 70, tracks[0])
-    segment(middle + 210, twin_right + 160, tracks[0])
-    segment(twin_left - 160, middle - 210, tracks[1])
-    segment(middle - 70, right + 160, tracks[1])
-    segment(left - 160, middle - 210, tracks[2])
-    segment(middle - 70, twin_right + 160, tracks[2])
-    segment(twin_left - 160, middle + 70, tracks[3])
-    segment(middle + 210, right + 160, tracks[3])
+    segments = [(left - 160, middle + 70, 0), (middle + 210, twin_right + 160, 0),
+                (twin_left - 160, middle - 210, 1), (middle - 70, right + 160, 1),
+                (left - 160, middle - 210, 2), (middle - 70, twin_right + 160, 2),
+                (twin_left - 160, middle + 70, 3), (middle + 210, right + 160, 3)]
+    for x0, x1, track in segments:
+        rect(MET2, x0, tracks[track] - 70, x1, tracks[track] + 70)
 
-    # crossovers: a met2 step at the middle, and a met1 path under it that
-    # rises on the far side
-    for upper, lower, side in ((tracks[0], tracks[1], 1), (tracks[2], tracks[3], -1)):
-        box(cell, MET2, middle - 70, lower - 130, middle + 70, upper + 130)
-        rise = middle + side * 370
-        box(cell, MET1, min(middle - side * 370 - 160, rise - 85), lower - 85,
-            max(middle - side * 370 + 160, rise + 85), lower + 85)
-        box(cell, MET1, rise - 85, lower, rise + 85, upper)
-        via_pad(cell, middle - side * 370, lower, 320, 260, met2=False)
-        via_pad(cell, rise, upper, 320, 260, met2=False)
+    # crossovers: a met2 step at the middle between the two tracks of a pair,
+    # and a met1 path under it along the inner track that turns to the outer
+    # one at x = 3370
+    near, far = middle - 370, middle + 370
+    for outer, inner in ((tracks[0], tracks[1]), (tracks[3], tracks[2])):
+        low, high = min(outer, inner), max(outer, inner)
+        rect(MET2, middle - 70, low - 70, middle + 70, high + 70)
+        rect(MET1, near, inner - 70, far, inner + 70)
+        rect(MET1, far - 160, low - 130, far + 160, high + 130)
+        pad(near, inner, 160, 130)
+        pad(far, outer, 160, 130)
 
-    # ends on the lines
-    for x in (left, twin_right):
-        for y in (tracks[0], tracks[2]):
-            via_pad(cell, x, y, 320, 260, met2=False)
-    for x in (twin_left, right):
-        for y in (tracks[1], tracks[3]):
-            via_pad(cell, x, y, 320, 260, met2=False)
+    # ends on the lines; where a line's via and a crossover's via on the same
+    # track segment come close, one pad joins them
+    for x, ys in ((left, tracks[0::2]), (twin_right, tracks[0::2]),
+                  (twin_left, tracks[1::2]), (right, tracks[1::2])):
+        for y in ys:
+            pad(x, y, 130, 160)
+    if near - twin_left < 460:
+        rect(MET2, twin_left, tracks[1] - 130, near, tracks[1] + 130)
+    if right - far < 460:
+        rect(MET2, far, tracks[3] - 130, right, tracks[3] + 130)
     return tracks
 
 
-def _sense_devices(cell):
-    i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
-    tail = (i2[0] - 250, i2[0] - 1750)
-    reset = (pmos[1] + 420, pmos[1])
+def _sense_strips(cell):
+    """Diffusion, gates and diffusion contacts of both strips of each half."""
+    rows, middle = SENSE_ROWS, SENSE_MIDDLE
+    input_left, input_right = SENSE_INPUT
+    latch_left, latch_right = SENSE_LATCH
 
-    # diffusion
-    for top, bottom in (i1, i2):
-        box(cell, DIFF, 1300, bottom, WIDTH - 1300, top)
-    for top, bottom in (l1, l2):
-        box(cell, DIFF, 1010, bottom, 2850, top, mirror=SENSE_MIDDLE)
-    box(cell, DIFF, 315, tail[1], 995, tail[0], mirror=SENSE_MIDDLE)
-    box(cell, DIFF, 1755, pmos[1], 2865, pmos[0], mirror=SENSE_MIDDLE)
-    box(cell, DIFF, 375, reset[1], 1485, reset[0], mirror=SENSE_MIDDLE)
+    box(cell, DIFF, input_left, rows["vss_mid"][1] + 80, input_right, rows["vss_top"][0], mirror=middle)
+    box(cell, DIFF, latch_left, rows["drain_top"][1], latch_right, rows["vss_mid"][0], mirror=middle)
+    box(cell, DIFF, latch_left, rows["tail_drain"][1], latch_right, rows["drain_bottom"][0], mirror=middle)
 
-    # diffusion contacts
-    for top, bottom in (i1, i2):
-        for x in (1440, 2220):
-            licon_column(cell, x, top, bottom, mirror=SENSE_MIDDLE)
-        licon_column(cell, SENSE_MIDDLE, top, bottom)
-    for top, bottom in (l1, l2):
-        for x in (1150, 1830, 2610):
-            licon_column(cell, x, top, bottom, mirror=SENSE_MIDDLE)
-    for x in (440, 870):
-        licon_column(cell, x, *tail, mirror=SENSE_MIDDLE)
-    for x in (1880, 2310, 2740):
-        licon_column(cell, x, *pmos, mirror=SENSE_MIDDLE)
-    for x in (500, 930, 1360):
-        licon_column(cell, x, *reset, mirror=SENSE_MIDDLE)
+    # gates across the strips, each with 130 nm of poly past both edges
+    for row in ("dummy_top", "gate_a", "gate_b", "dummy_mid"):
+        top, bottom = rows[row]
+        box(cell, POLY, input_left - 130, bottom, input_right + 130, top, mirror=middle)
+    for row in ("latch_dummy_top", "latch_gate_top", "latch_gate_bottom", "latch_dummy_bottom",
+                "tail_gate"):
+        top, bottom = rows[row]
+        box(cell, POLY, latch_left - 130, bottom, latch_right + 130, top, mirror=middle)
 
-    # input rows: the upper row's gates are contacted beside the dummies,
-    # clear of the crossing above them
-    box(cell, POLY, 1580, i1[1] - 260, 2080, i1[0] + 130, mirror=SENSE_MIDDLE)
-    pad = i1[0] + 505
-    box(cell, POLY, 2360, i1[1] - 130, 2860, pad + 165, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 2105, pad - 165, 2385, pad + 165, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 1580, i2[1] - 130, 2080, i2[0] + 260, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 2360, i2[1] - 440, 2860, i2[0] + 130, mirror=SENSE_MIDDLE)
+    # diffusion contacts: six a row in the input strip, four in the latch strip
+    input_xs = [445 + 340 * i for i in range(6)]
+    latch_xs = input_xs[:4]
+    _sense_row_contacts(cell, "vss_top", input_xs[:5], 280, 1970)
+    for row in ("drain_a", "tail", "drain_b"):
+        _sense_row_contacts(cell, row, input_xs, 280, 2310)
+    for x in latch_xs:
+        licons(cell, x, [SENSE_VSS_MID], mirror=middle)
+    box(cell, LI, 280, SENSE_VSS_MID - 85, 1630, SENSE_VSS_MID + 85, mirror=middle)
+    _sense_row_contacts(cell, "source_top", latch_xs, 280, SENSE_BL_DRAIN + 85)
+    _sense_row_contacts(cell, "drain_top", latch_xs, 280, 2770)
+    _sense_row_contacts(cell, "drain_bottom", latch_xs, 280, 2285)
+    _sense_row_contacts(cell, "source_bottom", latch_xs, 280, 1630)
+    _sense_row_contacts(cell, "vss_bottom", latch_xs, 280, 2160)
+    _sense_row_contacts(cell, "tail_drain", latch_xs, 280, 1630)
 
-    # latch rows; each row's dummy is joined to the input row's dummy by a
-    # poly bridge, contacted between the rows
-    box(cell, POLY, 1290, l1[1] - 130, 1590, i1[1] - 75, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 1290, i1[1] - 260, 2080, i1[1] - 75, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 2070, l1[1] - 440, 2370, l1[0] + 130, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 1290, i2[0] + 75, 1590, l2[0] + 130, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 1290, i2[0] + 75, 2080, i2[0] + 260, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 2070, l2[1] - 130, 2370, l2[0] + 440, mirror=SENSE_MIDDLE)
-
-    # tail, latch PMOS and reset PMOS gates
-    box(cell, POLY, 580, tail[1] - 440, 730, tail[0] + 130, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 520, tail[1] - 440, 790, tail[1] - 110, mirror=SENSE_MIDDLE)
-    for x in (2020, 2450):
-        box(cell, POLY, x, pmos[1] - 130, x + 150, pmos[0] + 505, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 2020, pmos[0] + 175, 2875, pmos[0] + 505, mirror=SENSE_MIDDLE)
-    for x in (640, 1070):
-        box(cell, POLY, x, pmos[1] - 130, x + 150, pmos[1] + 905, mirror=SENSE_MIDDLE)
-    box(cell, POLY, 640, pmos[1] + 575, 1235, pmos[1] + 905, mirror=SENSE_MIDDLE)
-
-    # poly contacts
-    for x, y in ((2240, pad), (1440, l1[0] + 275), (2220, l1[1] - 275),
-                 (2220, l2[0] + 275), (1440, l2[1] - 275), (2610, i2[1] - 275),
-                 (655, tail[1] - 275), (2740, pmos[0] + 340), (1100, pmos[1] + 740)):
-        poly_contact(cell, x, y, tall=True, pad=False, mirror=SENSE_MIDDLE)
-    for x0, y0, x1, y1 in ((2055, pad - 185, 2425, pad + 185),
-                           (1255, l1[0] + 90, 1625, l1[0] + 460),
-                           (2035, l2[0] + 90, 2405, l1[1] - 90),
-                           (1255, l2[1] - 460, 1625, l2[1] - 90),
-                           (2425, i2[1] - 460, 2795, i2[1] - 90),
-                           (470, tail[1] - 460, 840, tail[1] - 90),
-                           (915, pmos[1] + 555, 1285, pmos[1] + 925)):
-        box(cell, NPC, x0, y0, x1, y1, mirror=SENSE_MIDDLE)
-    box(cell, NPC, 2555, pmos[0] + 155, WIDTH - 2555, pmos[0] + 525)
-
-    # substrate taps beside the rows, joined to the dummies' vss on li
-    taps = [(i1[0] - 1145, 1525), (l1[0] - 895, 1235), (l2[0] - 895, 1235),
-            (i2[0] + 20, 1235)]
-    for y, reach in taps:
-        box(cell, TAP, 315, y, 735, y + 290, mirror=SENSE_MIDDLE)
-        box(cell, LICON, 435, y + 60, 605, y + 230, mirror=SENSE_MIDDLE)
-        box(cell, LI, 355, y + 60, reach, y + 230, mirror=SENSE_MIDDLE)
-
-    # well tap above the reset PMOS
-    well_tap = pmos[0] + 180
-    box(cell, TAP, 800, well_tap, 1210, well_tap + 290, mirror=SENSE_MIDDLE)
-    box(cell, LICON, 920, well_tap + 60, 1090, well_tap + 230, mirror=SENSE_MIDDLE)
-    box(cell, LI, 840, well_tap + 60, 1565, well_tap + 230, mirror=SENSE_MIDDLE)
-
-    # implants and well
-    nmos = gdstk.rectangle((0.19, (i2[1] - 125) / 1000), (5.81, (i1[0] + 125) / 1000))
-    psdm = []
-    for y, _ in taps:
-        for x0, x1 in ((190, 860), (WIDTH - 860, WIDTH - 190)):
-            psdm.append(gdstk.rectangle((x0 / 1000, (y - 125) / 1000),
-                                        (x1 / 1000, (y + 415) / 1000)))
-    for shape in gdstk.boolean(nmos, psdm, "not", layer=NSDM[0], datatype=NSDM[1]):
-        cell.add(shape)
-    for shape in psdm:
-        shape.layer, shape.datatype = PSDM
-        cell.add(shape)
-    box(cell, NSDM, 675, well_tap - 125, 1335, well_tap + 415, mirror=SENSE_MIDDLE)
-    box(cell, PSDM, 250, pmos[1] - 125, WIDTH - 250, reset[0] + 125)
-    box(cell, PSDM, 1630, reset[0] + 125, WIDTH - 1630, pmos[0] + 125)
-    box(cell, NWELL, 0, pmos[1] - 180, WIDTH, i2[1] - 340)
+    # implants: the n+ implant runs to the side edges, where the neighbours' meets it
+    box(cell, NSDM, 0, rows["vss_mid"][1] + 80 - 125, input_right + 125, rows["vss_top"][0] + 125,
+        mirror=middle)
+    box(cell, NSDM, 0, rows["tail_drain"][1] - 125, latch_right + 125, rows["vss_mid"][0] + 125,
+        mirror=middle)
 
 
-def _sense_local(cell):
-    """li and met1 of each half, mirrored."""
-    i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
-    tail = (i2[0] - 250, i2[0] - 1750)
+def _sense_gate_contacts(cell):
+    """Gate contacts in the gaps between the strips, and the dummies' ties to vss."""
+    rows, middle = SENSE_ROWS, SENSE_MIDDLE
 
-    # vss: dummy sources, dummy gates and substrate taps, all on li
-    box(cell, LI, 1355, l1[0] + 110, 1525, i1[0] + 15, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1065, l1[0] + 110, 1525, l1[0] + 360, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1065, i2[0] + 80, 1235, l1[0] + 360, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1065, i2[0] + 80, 1525, l2[1] - 110, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1355, i2[1] - 15, 1525, l2[1] - 110, mirror=SENSE_MIDDLE)
-    box(cell, LI, 785, tail[1] + 75, 955, tail[0] - 75, mirror=SENSE_MIDDLE)
-    box(cell, LI, 785, i2[0] - 1095, 1525, i2[0] - 925, mirror=SENSE_MIDDLE)
+    # input gates: bl's upper gate at x = 2575, blb's lower gate at 2670,
+    # under the line that brings blb across
+    upper_gate, lower_gate = _sense_centre("gate_a"), SENSE_LOWER_GATE
+    blb_lower = WIDTH - SENSE_BL_LOWER
+    dummy_top = -900
+    for row, end in (("dummy_top", 2710), ("gate_a", 2710), ("gate_b", blb_lower + 135)):
+        box(cell, POLY, 2300, rows[row][1], end, rows[row][0], mirror=middle)
+    for x, y in ((2575, dummy_top), (2575, upper_gate), (blb_lower, lower_gate)):
+        poly_contact(cell, x, y, tall=False, pad=False, mirror=middle)
+        box(cell, NPC, x - 185, y - 185, x + 185, y + 185, mirror=middle)
 
-    # bl_drain: upper input drain to the inner S/D of the upper latch row,
-    # on li; a line from there runs down over the latch row to the crossing
-    jog = i1[1] - 300
-    box(cell, LI, 2135, jog - 85, 2305, i1[0] + 15, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2135, jog - 85, 2695, jog + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2525, l1[1] + 75, 2695, jog + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 2220, jog, 230, 290, mirror=SENSE_MIDDLE)
+    # the upper gate is picked up on bl's line over the strip
+    box(cell, LI, SENSE_BL - 85, upper_gate - 85, 2745, upper_gate + 85, mirror=middle)
 
-    # blb_drain: middle S/D of the lower latch row to the lower input drain
-    # and its reset PMOS on li; a line from the top of the latch row rises to
-    # the crossing
-    jog = l2[1] - 300
-    turn = i2[1] - 510
-    rise = l2[0] - 65
-    box(cell, LI, 1745, jog - 85, 1915, rise + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1745, jog - 85, 2305, jog + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2135, turn - 85, 2305, jog + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 415, turn - 85, 2305, turn + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 415, pmos[1] + 45, 585, turn + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 1830, rise, 230, 290, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1355, rise - 85, 1945, rise + 85, mirror=SENSE_MIDDLE)
+    # upper dummy to the top vss row on li
+    box(cell, LI, 1830, dummy_top - 85, 2405, dummy_top + 85, mirror=middle)
+    box(cell, LI, 1830, dummy_top - 85, 2000, SENSE_ROWS["vss_top"][0] - 55, mirror=middle)
 
-    # latch cross-coupling: between the latch rows each output steps one
-    # column right on li, sa_q_n from the upper drain to the lower gate and
-    # sa_qb_n from the upper gate to the lower drain
-    upper_gate, lower_gate = l1[1] - 275, l2[0] + 275
-    box(cell, LI, 1745, lower_gate - 85, 1915, l1[0] - 75, mirror=SENSE_MIDDLE)
-    box(cell, LI, 1745, lower_gate - 85, 2305, lower_gate + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 2220, lower_gate, 230, 290, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2135, l2[1] - 215, 2305, lower_gate, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2135, upper_gate - 85, 2695, upper_gate + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2525, l2[1] - 555, 2695, upper_gate + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 2610, l2[1] - 470, 230, 290, mirror=SENSE_MIDDLE)
+    # the dummies beside the vss row between the input and latch strips are
+    # contacted in the gap at equal distances above and below the middle of
+    # the internal nodes' band, on one li block tied to the row
+    band = SENSE_BANDS["drains"]
+    upper, lower = band + 315, band - 315
+    box(cell, POLY, 2430, upper - 135, 2740, upper + 135, mirror=middle)
+    box(cell, POLY, 2410, lower - 135, 2740, lower + 135, mirror=middle)
+    box(cell, POLY, SENSE_LATCH[1], rows["latch_dummy_top"][1], 2740, rows["latch_dummy_top"][0],
+        mirror=middle)
+    for y in (upper, lower):
+        poly_contact(cell, 2575, y, tall=False, pad=False, mirror=middle)
+    box(cell, NPC, 2390, lower - 185, 2760, upper + 185, mirror=middle)
+    box(cell, LI, 2405, lower - 85, 2745, upper + 85, mirror=middle)
+    box(cell, LI, 1630, SENSE_VSS_MID - 85, 2405, SENSE_VSS_MID + 85, mirror=middle)
 
-    # sa_q_n and sa_qb_n down to the PMOS: each steps one column left
-    # between the lower latch row and the lower input row, and again above
-    # the PMOS
-    q_step = pmos[0] + 290
-    qb_step = pmos[0] + 610
-    box(cell, MET1, 1745, l2[1] - 215, 2305, l2[1] - 45, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1745, q_step - 85, 1915, l2[1] - 215, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2135, l2[1] - 555, 2695, l2[1] - 385, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2135, qb_step - 85, 2305, l2[1] - 555, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1745, q_step - 85, 2395, q_step + 85, mirror=SENSE_MIDDLE)
-    box(cell, LI, 2225, pmos[1] - 5, 2395, pmos[0] + 5, mirror=SENSE_MIDDLE)
-    mcon_column(cell, 2310, pmos[0] + 5, pmos[1] - 5, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2195, pmos[1] - 80, 2425, q_step + 85, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2225, pmos[1] - 510, 2395, q_step + 85, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2135, qb_step - 85, 2855, qb_step + 85, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2625, pmos[0] + 340, 2855, qb_step + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 2740, pmos[0] + 340, 230, 290, mirror=SENSE_MIDDLE)
+    # latch gates: each gate crosses to the other output's row in the gap.
+    # The upper gate (sa_qb_n on the left) falls to the lower drain near the
+    # strip, the lower gate (sa_q_n) rises to the upper drain further out, so
+    # that no output's poly reaches under the internal nodes' band.
+    top_gate, bottom_gate = rows["latch_gate_top"], rows["latch_gate_bottom"]
+    fall, rise = (2075, -5170), (2600, _sense_centre("drain_top"))
+    box(cell, POLY, 1930, bottom_gate[1] + 75, rise[0] + 75, bottom_gate[0] - 75, mirror=middle)
+    box(cell, POLY, rise[0] - 75, bottom_gate[0] - 75, rise[0] + 75, rise[1], mirror=middle)
+    _sense_gate_pad(cell, *rise, rise[1] + 85)
+    box(cell, POLY, SENSE_LATCH[1], top_gate[1], 2150, top_gate[0], mirror=middle)
+    box(cell, POLY, 2000, fall[1], 2150, top_gate[1], mirror=middle)
+    poly_contact(cell, *fall, tall=False, mirror=middle)
+    box(cell, LI, fall[0] - 170, _sense_centre("drain_bottom"), fall[0] + 170, fall[1], mirror=middle)
+    box(cell, NPC, fall[0] - 185, fall[1] - 185, rise[0] + 185, rise[1] + 185, mirror=middle)
 
-    # reset drain of sa_q_n, below the PMOS, and the output across the foot
-    foot = -SENSE_HEIGHT
-    box(cell, LI, 1275, pmos[1] - 710, 1445, pmos[1] + 375, mirror=SENSE_MIDDLE)
-    box(cell, MCON, 1275, pmos[1] - 710, 1445, pmos[1] - 540, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1215, pmos[1] - 740, 2395, pmos[1] - 510, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2315, foot, 2485, pmos[1] - 510, mirror=SENSE_MIDDLE)
+    # lower latch dummies to the bottom vss row on li, with a substrate tap
+    # beside each contact; the taps reach every n+ diffusion of the cell
+    lower_dummy = _sense_centre("latch_dummy_bottom")
+    box(cell, POLY, SENSE_LATCH[1], rows["latch_dummy_bottom"][1], 2240, rows["latch_dummy_bottom"][0],
+        mirror=middle)
+    poly_contact(cell, 2075, lower_dummy, tall=False, pad=False, mirror=middle)
+    box(cell, NPC, 1890, lower_dummy - 185, 2260, lower_dummy + 185, mirror=middle)
+    box(cell, LI, 1905, _sense_centre("vss_bottom"), 2245, lower_dummy, mirror=middle)
+    box(cell, TAP, 2395, lower_dummy - 125, 2805, lower_dummy + 125, mirror=middle)
+    box(cell, PSDM, 2270, lower_dummy - 250, WIDTH - 2270, lower_dummy + 250)
+    licons(cell, 2600, [lower_dummy], mirror=middle)
+    box(cell, LI, 1905, lower_dummy - 85, 2765, lower_dummy + 85, mirror=middle)
 
-    # tail finger: source joined to the dummies' vss, drain up to the tail track
-    box(cell, LI, 355, tail[1] + 75, 525, tail[0] - 75, mirror=SENSE_MIDDLE)
-    mcon_column(cell, 440, tail[0] - 75, tail[1] + 75, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 325, tail[1] + 15, 555, tail[0] + 15, mirror=SENSE_MIDDLE)
-
-    # sae: tail gate and reset gates down to the rail over the PMOS
-    sae = pmos[1] + 740
-    mcon(cell, 655, tail[1] - 275, 230, 290, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 570, sae, 740, tail[1] - 275, mirror=SENSE_MIDDLE)
-    mcon(cell, 1100, sae, 230, 290, mirror=SENSE_MIDDLE)
-
-    # vdd: PMOS sources down to the rail, well tap across to them
-    vdd = pmos[1] - 190
-    for x in (930, 1880, 2740):
-        box(cell, LI, x - 85, vdd - 85, x + 85, pmos[0] + 5 if x > 1000 else pmos[1] + 375, mirror=SENSE_MIDDLE)
-        mcon(cell, x, vdd, 230, 290, mirror=SENSE_MIDDLE)
-    mcon(cell, 1480, pmos[0] + 325, 230, 290, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1395, vdd, 1565, pmos[0] + 325, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1350, vdd - 85, 2010, vdd + 85, mirror=SENSE_MIDDLE)
-
-    # input gates of the lower row, fed from above
-    mcon(cell, 2610, i2[1] - 275, 230, 290, mirror=SENSE_MIDDLE)
+    # tail gates: one poly bar across the gap, down to the sae contact
+    tail_gate = rows["tail_gate"]
+    sae = SENSE_RAILS["sae"]
+    box(cell, POLY, SENSE_LATCH[1], tail_gate[1], WIDTH - SENSE_LATCH[1], tail_gate[0])
+    box(cell, POLY, middle - 75, sae, middle + 75, tail_gate[1])
+    box(cell, POLY, middle - 135, sae - 165, middle + 135, sae + 165)
+    square(cell, LICON, middle, sae, 85)
+    box(cell, LI, middle - 170, sae - 85, middle + 170, sae + 85)
+    box(cell, NPC, middle - 185, sae - 185, middle + 185, sae + 185)
+    _sense_stack(cell, middle, sae)
 
 
-def _sense_shared(cell):
-    """Tail, rails, the bitlines and the three crossing pairs."""
+def _sense_pmos(cell):
+    """Reset and latch PMOS under the latch strips, and the well tap between them."""
     middle = SENSE_MIDDLE
-    i1, l1, l2, i2, pmos = SENSE_I1, SENSE_L1, SENSE_L2, SENSE_I2, SENSE_P
+    pmos_top, pmos_bottom = SENSE_PMOS
+    reset_bottom = SENSE_RESET[1]
+    sae, vdd = SENSE_RAILS["sae"], SENSE_RAILS["vdd"]
 
-    # tail: the centre S/D of the upper input row runs on li under the two
-    # upper crossings, then on met1 to the tail track over the lower latch
-    # row and down to the centre S/D of the lower input row
-    tail_track = l2[0] - 750
-    top_contact = l1[1] - 275
-    bottom_contact = i2[0] + 250
-    box(cell, LI, middle - 85, top_contact - 85, middle + 85, i1[0] + 15)
-    box(cell, LI, middle - 85, i2[1] - 15, middle + 85, bottom_contact + 85)
-    for y in (top_contact, bottom_contact):
-        mcon(cell, middle, y, 230, 290)
-    box(cell, MET1, middle - 85, bottom_contact, middle + 85, top_contact)
-    box(cell, MET2, 280, tail_track - 130, WIDTH - 280, tail_track + 130)
-    for x in (440, middle, WIDTH - 440):
-        via_pad(cell, x, tail_track, 260, 320, met2=False)
-    box(cell, MET1, 355, tail_track, 525, i2[0] - 235, mirror=SENSE_MIDDLE)
+    # diffusion: the internal node's reset [vdd | rs | blb_drain] on its own,
+    # then [sa_q_n | rs | vdd | pl | sa_q_n | pl | vdd]. The source between
+    # the narrow reset and the latch PMOS is 330 nm wide, so that the wide
+    # part still passes the latch PMOS gate by 250 nm. The well tap is butted
+    # between the two halves, 300 nm from the gates.
+    box(cell, DIFF, 180, reset_bottom, 890, pmos_top, mirror=middle)
+    box(cell, DIFF, 1160, reset_bottom, 1920, pmos_top, mirror=middle)
+    box(cell, DIFF, 1670, pmos_bottom, 2800, pmos_top, mirror=middle)
+    box(cell, TAP, 2800, pmos_bottom, WIDTH - 2800, pmos_top)
+    box(cell, PSDM, 0, pmos_bottom - 125, 2800, pmos_top + 125, mirror=middle)
+    box(cell, NSDM, 2800, pmos_bottom - 125, WIDTH - 2800, pmos_top + 125)
+    box(cell, NWELL, 0, pmos_bottom - 180, WIDTH, SENSE_ROWS["tail_drain"][1] - 340)
 
-    # rails: vss in the middle of the output crossing, sae and vdd over and
-    # under the PMOS
-    vss, sae, vdd = SENSE_BANDS["outputs"], pmos[1] + 740, pmos[1] - 190
-    for y in (vss, sae, vdd):
-        box(cell, MET2, 0, y - 130, WIDTH, y + 130)
-    mcon(cell, 1440, vss, 230, 290, mirror=SENSE_MIDDLE)
-    via_pad(cell, 1440, vss, 260, 320, met2=False, mirror=SENSE_MIDDLE)
-    for x in (655, 1100):
-        via_pad(cell, x, sae, 260, 320, met2=False, mirror=SENSE_MIDDLE)
-    for x in (930, 1480, 1880, 2740):
-        via_pad(cell, x, vdd, 260, 320, met2=False, mirror=SENSE_MIDDLE)
+    # gates, joined by bars above the diffusion: the resets on sae, the latch
+    # PMOS on the other output
+    for x in (460, 1440):
+        box(cell, POLY, x, reset_bottom - 130, x + 150, sae + 135, mirror=middle)
+    for x in (1920, 2350):
+        box(cell, POLY, x, pmos_bottom - 130, x + 150, sae + 135, mirror=middle)
+    box(cell, POLY, 460, sae - 135, 1590, sae + 135, mirror=middle)
+    box(cell, POLY, 1920, sae - 135, 2500, sae + 135, mirror=middle)
+    for x in (1300, 2210):
+        poly_contact(cell, x, sae, tall=False, pad=False, mirror=middle)
+        box(cell, NPC, x - 185, sae - 185, x + 185, sae + 185, mirror=middle)
+    _sense_stack(cell, 1300, sae, mirror=middle)
+    box(cell, LI, 2210, sae - 85, SENSE_QB + 85, sae + 85, mirror=middle)
+    mcon(cell, SENSE_QB, sae, 230, 290, mirror=middle)
 
-    # bl and blb: in at the top edge, across to the upper input gate, and
-    # down a line beside the upper input row to the crossing over it. The
-    # twin's line from the crossing runs down the same side to the lower
-    # input gate of that side, fed along the gate's own pad.
-    pad = i1[0] + 505
-    box(cell, MET1, 860, pad, 1030, 0, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 565, pad - 85, 2355, pad + 85, mirror=SENSE_MIDDLE)
-    mcon(cell, 2240, pad, 230, 290, mirror=SENSE_MIDDLE)
-    tracks = _sense_band(cell, SENSE_BANDS["bitlines"], 650, WIDTH - 1050)
-    box(cell, MET1, 565, tracks[3] - 130, 735, pad, mirror=SENSE_MIDDLE)
-    feed = i2[1] - 275
-    box(cell, MET1, 965, feed, 1135, tracks[0] + 130, mirror=SENSE_MIDDLE)
-    for x in (1050, 2610):
-        via_pad(cell, x, feed, 260, 320, met2=False, mirror=SENSE_MIDDLE)
-    box(cell, MET2, 890, feed - 130, 2770, feed + 130, mirror=SENSE_MIDDLE)
+    # diffusion contacts, each column on its own li
+    for x in (320, 750, 1300, 1755):
+        licon_column(cell, x, pmos_top, reset_bottom, mirror=middle)
+    for x in (2210, 2650):
+        licon_column(cell, x, pmos_top, pmos_bottom, mirror=middle)
+    licon_column(cell, middle, pmos_top, pmos_bottom)
+    reset_li = (-8080, -7750)
+    pmos_li = (pmos_bottom - 5, pmos_top + 5)
 
-    # bl_drain and blb_drain over the upper latch row. Each net's lines run
-    # the full height of the band, so both crossovers are screened alike from
-    # the latch gates beside them.
-    tracks = _sense_band(cell, SENSE_BANDS["drains"], 2220, WIDTH - 1440)
-    box(cell, MET1, 2135, tracks[3] - 130, 2305, i1[1] - 300, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 1355, l2[0] - 150, 1525, tracks[0] + 130, mirror=SENSE_MIDDLE)
-    box(cell, MET1, 2220, tracks[2] - 130, 2630, tracks[2] + 130)
-    box(cell, MET1, WIDTH - 2630, tracks[0] - 130, WIDTH - 2220, tracks[0] + 130)
+    # vdd: sources and the well tap down to the rail
+    for x in (320, 1755):
+        box(cell, LI, x - 85, vdd - 145, x + 85, reset_li[1], mirror=middle)
+        _sense_stack(cell, x, vdd, mirror=middle)
+    box(cell, LI, 2565, vdd - 145, WIDTH - 2565, pmos_li[1])
+    _sense_stack(cell, middle, vdd)
 
-    # sa_q_n and sa_qb_n over the lower input row; each net's end contact and
-    # its crossover contact on the same track are one pad
-    tracks = _sense_band(cell, SENSE_BANDS["outputs"], 1830, WIDTH - 2220, middle_gap=400)
-    box(cell, MET1, 2220, tracks[1] - 130, 2630, tracks[1] + 130)
-    box(cell, MET1, WIDTH - 2630, tracks[3] - 130, WIDTH - 2220, tracks[3] + 130)
+    # sa_q_n: both drains on one met1 line, which leaves across the foot
+    q_row = -8300
+    box(cell, LI, 1215, q_row - 145, 1385, reset_li[1], mirror=middle)
+    box(cell, LI, 2125, pmos_li[0], 2295, pmos_li[1], mirror=middle)
+    for x in (1300, 2210):
+        mcon(cell, x, q_row, 230, 290, mirror=middle)
+    box(cell, MET1, 1185, q_row - 70, SA_Q_X + 85, q_row + 70, mirror=middle)
+    box(cell, MET1, 1185, q_row - 70, SENSE_Q + 70, q_row + 145, mirror=middle)
+    box(cell, MET1, SA_Q_X - 85, -SENSE_HEIGHT, SA_Q_X + 85, q_row + 70, mirror=middle)
+    box(cell, MET1, SENSE_Q - 70, q_row, SENSE_Q + 70, _sense_centre("drain_top"), mirror=middle)
+
+    # blb_drain's reset drain, reached from its line
+    jog = -7870
+    box(cell, LI, 665, reset_li[0], 835, reset_li[1], mirror=middle)
+    mcon(cell, 750, jog, 230, 290, mirror=middle)
+    box(cell, MET1, 635, jog - 70, SENSE_BLB_DRAIN + 70, jog + 145, mirror=middle)
+
+
+def _sense_lines(cell):
+    """bl and blb, the tail, and the lines that the two bands join."""
+    rows, middle = SENSE_ROWS, SENSE_MIDDLE
+    upper_gate, lower_gate = _sense_centre("gate_a"), SENSE_LOWER_GATE
+
+    # bl: in at the top edge, across on met1 and down to its upper gate
+    turn = -150
+    box(cell, MET1, BL_X - 85, turn - 70, BL_X + 85, 0, mirror=middle)
+    box(cell, MET1, BL_X - 85, turn - 70, SENSE_BL + 70, turn + 70, mirror=middle)
+    box(cell, MET1, SENSE_BL - 70, upper_gate, SENSE_BL + 70, turn + 70, mirror=middle)
+    mcon(cell, SENSE_BL, upper_gate, 230, 290, mirror=middle)
+
+    # the crossing: bl steps over to the right half on met2 and comes down
+    # past blb, which crosses to the left half on met1 lower down. Each then
+    # runs down on met1 in the other half to its lower gate.
+    hop, landing = -545, -900
+    via_pad(cell, SENSE_BL, turn, 320, 260)
+    box(cell, MET2, SENSE_BL, turn - 70, SENSE_BL_LOWER + 70, turn + 70)
+    box(cell, MET2, SENSE_BL_LOWER - 70, landing, SENSE_BL_LOWER + 70, turn)
+    via_pad(cell, SENSE_BL_LOWER, landing, 320, 260)
+    blb_lower = WIDTH - SENSE_BL_LOWER
+    box(cell, MET1, blb_lower - 70, hop - 70, WIDTH - SENSE_BL + 70, hop + 70)
+    for x, top in ((SENSE_BL_LOWER, landing), (blb_lower, hop)):
+        box(cell, MET1, x - 70, lower_gate, x + 70, top)
+        mcon(cell, x, lower_gate, 290, 230)
+
+    # tail: the input strips' tail rows meet across the gap on li, and each
+    # joins the tail finger under it along a line at the side edge
+    tail_top, tail_bottom = _sense_centre("tail"), _sense_centre("tail_drain")
+    box(cell, LI, 2300, tail_top - 85, WIDTH - 2300, tail_top + 85)
+    for y in (tail_top, tail_bottom):
+        box(cell, LI, SENSE_TAIL_LINE - 85, y - 85, 300, y + 85, mirror=middle)
+        mcon(cell, SENSE_TAIL_LINE, y, 230, 290, mirror=middle)
+    box(cell, MET1, SENSE_TAIL_LINE - 70, tail_bottom, SENSE_TAIL_LINE + 70, tail_top, mirror=middle)
+
+    # vss: a line over the outer part of each half joins the three vss rows
+    # to the top rail
+    vss = SENSE_RAILS["vss"]
+    ends = [_sense_centre("vss_top"), SENSE_VSS_MID, _sense_centre("vss_bottom")]
+    for y in ends:
+        mcon(cell, SENSE_VSS_LINE, y, 230, 290, mirror=middle)
+    box(cell, MET1, SENSE_VSS_LINE - 70, ends[-1], SENSE_VSS_LINE + 70, ends[0], mirror=middle)
+    via_pad(cell, SENSE_VSS_LINE, vss, 260, 320, met2=False, mirror=middle)
+
+    # bl_drain and blb_drain: from the input drains down to the latch sources
+    drain_a, drain_b = _sense_centre("drain_a"), _sense_centre("drain_b")
+    source_top, source_bottom = _sense_centre("source_top"), _sense_centre("source_bottom")
+    for x, y in ((SENSE_BL_DRAIN, drain_a), (SENSE_BLB_DRAIN, drain_b),
+                 (SENSE_BLB_DRAIN, source_bottom)):
+        mcon(cell, x, y, 230, 290, mirror=middle)
+    mcon(cell, SENSE_BL_DRAIN, source_top, 290, 230, mirror=middle)
+    box(cell, MET1, SENSE_BL_DRAIN - 70, source_top, SENSE_BL_DRAIN + 70, drain_a, mirror=middle)
+    box(cell, MET1, SENSE_BLB_DRAIN - 70, -7870, SENSE_BLB_DRAIN + 70, drain_b, mirror=middle)
+    # The band is drawn mirrored. Its crossovers still couple a little to the
+    # bitlines' lower gates above and the latch below, and this way round
+    # the layout offset is about half that of the other.
+    _sense_band(cell, SENSE_BANDS["drains"], SENSE_BL_DRAIN, WIDTH - SENSE_BLB_DRAIN, mirrored=True)
+
+    # sa_q_n and sa_qb_n: each output's drain and the other output's gate
+    # meet on li in the gap; their lines run from their band to the PMOS.
+    # sa_qb_n's line is widened where its two vias and its drain contact
+    # come close.
+    tracks = _sense_band(cell, SENSE_BANDS["outputs"], SENSE_Q, WIDTH - SENSE_QB)
+    drain_top, drain_bottom = _sense_centre("drain_top"), _sense_centre("drain_bottom")
+    mcon(cell, SENSE_Q, drain_top, 230, 290, mirror=middle)
+    mcon(cell, SENSE_QB, drain_bottom, 230, 290, mirror=middle)
+    box(cell, MET1, SENSE_Q - 70, drain_top, SENSE_Q + 70, tracks[0], mirror=middle)
+    box(cell, MET1, SENSE_QB - 70, SENSE_RAILS["sae"], SENSE_QB + 70, tracks[1], mirror=middle)
+    box(cell, MET1, SENSE_QB - 130, tracks[3], SENSE_QB + 130, tracks[1], mirror=middle)
 
 
 def draw_sense_amp():
     cell = gdstk.Cell("sense_amp")
-    _sense_devices(cell)
-    _sense_local(cell)
-    _sense_shared(cell)
+    _sense_strips(cell)
+    _sense_gate_contacts(cell)
+    _sense_pmos(cell)
+    _sense_lines(cell)
 
+    # RAILS AND PORTS
+    for name, y in SENSE_RAILS.items():
+        box(cell, MET2, 0, y - 130, WIDTH, y + 130)
+        port(cell, MET2, name, 0, y - 130, 300, y + 130)
     foot = -SENSE_HEIGHT
-    vss = SENSE_BANDS["outputs"]
-    sae = SENSE_P[1] + 740
-    vdd = SENSE_P[1] - 190
     port(cell, MET1, "bl", BL_X - 85, -300, BL_X + 85, 0)
     port(cell, MET1, "blb", BLB_X - 85, -300, BLB_X + 85, 0)
-    port(cell, MET2, "sae", 0, sae - 130, 300, sae + 130)
     port(cell, MET1, "sa_q_n", SA_Q_X - 85, foot, SA_Q_X + 85, foot + 170)
     port(cell, MET1, "sa_qb_n", SA_QB_X - 85, foot, SA_QB_X + 85, foot + 170)
-    port(cell, MET2, "vdd", 0, vdd - 130, 300, vdd + 130)
-    port(cell, MET2, "vss", 0, vss - 130, 300, vss + 130)
     return cell
 
 
