@@ -608,6 +608,7 @@ def _sense_lines(cell):
     mcon(cell, SENSE_BL_DRAIN, source_top, 290, 230, mirror=middle)
     box(cell, MET1, SENSE_BL_DRAIN - 70, source_top, SENSE_BL_DRAIN + 70, drain_a, mirror=middle)
     box(cell, MET1, SENSE_BLB_DRAIN - 70, -7870, SENSE_BLB_DRAIN + 70, drain_b, mirror=middle)
+
     # The band is drawn mirrored. Its crossovers still couple a little to the
     # bitlines' lower gates above and the latch below, and this way round
     # the layout offset is about half that of the other.
