@@ -229,8 +229,8 @@ def draw_write_driver():
 # between the strips. Three twin pairs cross the middle: the bitlines above
 # the input strips, the internal nodes between the input and latch strips and
 # the outputs over the latch gap, the last two each in a band of four met2
-# tracks (_sense_band). The internal nodes' lines stand near the gap, so that
-# their band is short.
+# tracks (_sense_band). bl_drain's line stands next to the gap, so that the
+# internal nodes' band interleaves the twins over a short length only.
 SENSE_MIDDLE = WIDTH // 2
 SENSE_INPUT = (300, 2300)             # left input strip, x
 SENSE_LATCH = (300, 1800)             # left latch strip, x

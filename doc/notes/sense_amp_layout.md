@@ -1,48 +1,49 @@
 # Sense amplifier layout
 
-The sense amplifier is drawn by draw_sense_amp() in layout/column.py. The cell is 6000 nm wide and 13315 nm high (79.89 um2) with its top edge at y = 0, in the column frame shared with the write driver and the output latch. The circuit is the StrongARM latch described in the Sense amplifier notes, with the same electrical sizes.
+The sense amplifier is drawn by draw_sense_amp() in layout/column.py. The cell is 6000 nm wide and 9020 nm high (54.12 um2) with its top edge at y = 0, in the column frame shared with the write driver and the output latch. The circuit is the StrongARM latch described in the Sense amplifier notes, with the same electrical sizes.
 
-The left half holds the bl side and is drawn once, then mirrored about x = 3000, so every net of the bl side has exactly the shapes of its blb twin. Nets that belong to neither side (tail, sae, vdd, vss) are drawn once and are symmetric in themselves.
+The left half holds the bl side and is drawn once, then mirrored about x = 3000, so every net of the bl side has exactly the shapes of its blb twin. Nets that belong to neither side (tail, sae, vdd, vss) are symmetric in themselves. Three twin pairs must pass from one half to the other, and their crossings are the only shapes that are not mirror images.
 
 ## Floor plan
 
-From the top edge down:
+Each half holds two diffusion strips that run down the cell, with the gates across them. The input strip is 2.0 um wide and sits above the latch strip, which is 1.5 um wide. The gates of both pairs are contacted in the gap between the left and right strips.
 
-| Row | y (um) | Contents |
+| Region | y (um) | Contents, left half from the top |
 |---|---|---|
-| upper input row | -0.825 to -2.825 | dummy, bl, blb, dummy (2/0.5 each) |
-| upper latch row | -3.425 to -4.925 | dummy and sa_q_n device, mirrored (1.5/0.3 each) |
-| lower latch row | -6.015 to -7.515 | dummy and sa_qb_n device, mirrored |
-| lower input row | -8.215 to -10.215 | dummy, blb, bl, dummy, with a 1.5/0.15 tail finger at each side |
-| PMOS row | -11.495 to -12.495 | latch PMOS, two 1.0/0.15 fingers a side sharing the drain, reset PMOS (0.42/0.15) nearer the edges |
+| bitline crossing | 0 to -0.90 | bl over to the right half on met2, blb under it to the left on met1 |
+| input strip, x 0.30 to 2.30 | -0.33 to -3.73 | vss, dummy, bl_drain, bl gate, tail, blb gate, blb_drain, dummy, vss (gates 2/0.5) |
+| internal nodes' band | -2.97 to -4.09 | four met2 tracks over the dummies and the vss row |
+| latch strip, upper part, x 0.30 to 1.80 | -3.81 to -4.97 | dummy, bl_drain, sa_qb_n gate, sa_q_n (gates 1.5/0.3) |
+| outputs' band | -4.70 to -5.82 | four met2 tracks over the latch gap |
+| latch strip, lower part | -5.24 to -7.11 | sa_qb_n, sa_q_n gate, blb_drain, dummy, vss, tail gate (1.5/0.15), tail |
+| PMOS row | -7.705 to -8.705 | blb_drain's reset, then sa_q_n's reset and its two latch PMOS fingers (1.0/0.15) sharing the drain, n-tap in the middle |
 
-The input pair and the latch NMOS pair are each a two-row common centroid. Each side is two fingers, one in each row, placed diagonally, and a dummy stands at the outer end of every finger. In an input row the two devices share the tail S/D at x = 3000, and each drain lies between its device and the dummy, so both drains have the same diffusion and the same neighbours. In the upper latch row the S/D next to the middle is the source (bl_drain or blb_drain), and in the lower one it is the drain. The cross-coupling then steps one contact column on li between the two rows and never crosses the middle.
+The right strips hold the twin of each net. The input pair and the latch NMOS pair are therefore each a two-row common centroid turned on its side, dummy-A-B-dummy beside dummy-B-A-dummy, and both drains of a pair see the same diffusion and the same neighbours. Every dummy has its gate and outer S/D on vss and its inner S/D on the net of its neighbour. The latch dummies now stand beside the sources (bl_drain, blb_drain), so the outputs carry no dummy junction. cells/sense_amp.spice lists the fingers and the eight dummies (xdin_*, xdnl_*) with the junction areas and perimeters that Magic extracts, because a dummy with a terminal on a net is a real device to LVS. A tail finger closes each latch strip.
 
-Every dummy has its gate and outer S/D on vss, and its inner S/D on the net of its neighbour. The schematic lists the fingers and the eight dummies (xdin_*, xdnl_*) with the junction areas and perimeters that Magic extracts, because a dummy with a terminal on a net is a real device to LVS.
+A p-tap sits in the latch gap beside each lower latch dummy's gate contact, and the n-tap is butted between the two PMOS halves.
 
-P-taps sit at both side edges beside each NMOS row, and an n-tap lies above each pair of reset PMOS. The n-well spans the whole width under the PMOS row. Every diffusion lies within 2.5 um of a tap contact of its own well.
+## Connections
 
-## Crossings
+- **Bitlines.** bl comes in at x = 0.945 um, turns along y = -0.15 um to a line at x = 1.75 um over its input strip and picks up its upper gate at x = 2.575 um on li. It crosses to the right half on met2 along y = -0.15 um, lands at x = 3.33 um, y = -0.90 um, and runs down on met1 to its lower gate at y = -2.39 um. blb comes the mirror way to x = 4.25 um and crosses to x = 2.67 um on met1 along y = -0.545 um, under bl's met2. The lower gate contacts sit high in their row, 190 nm clear of the tail's li.
+- **Tail.** The two input strips' tail rows meet across the gap on li. Each joins the tail finger under it along a met1 line 120 nm inside its side edge, which keeps 240 nm from the neighbouring amplifier's line.
+- **Internal nodes.** In the left half bl_drain runs on met1 at x = 2.15 um from the upper input drain to the upper latch source, and blb_drain at x = 0.92 um from the lower input drain to the lower latch source and on to its reset in the PMOS row. The band joins each net's two halves. Because bl_drain's line stands next to the gap, the band's four tracks interleave the twins only between x = 2.15 and 3.85 um.
+- **Outputs.** Each output's drain and the other output's gate meet in the latch gap. The upper gate (sa_qb_n on the left) falls to the lower drain at x = 2.075 um, and the lower gate (sa_q_n) rises to the upper drain at x = 2.60 um, so no output poly reaches under the internal nodes' band. sa_q_n runs down at x = 1.76 um to its PMOS drains and leaves across the foot at x = 2.40 um. sa_qb_n runs from the band at x = 2.20 um to the latch PMOS gates at the sae rail.
 
-Three twin pairs must pass from one half to the other: bl and blb (over the upper input row), bl_drain and blb_drain (over the upper latch row) and sa_q_n and sa_qb_n (over the lower input row). Each pair runs in a band of four met2 tracks. The tracks swap at x = 3000, so each track carries one net on one side and its twin on the other. A crossover is a met2 step for one net and a met1 path under it for the other. Each band holds two crossovers that are mirror images, so each net steps once and passes under once.
-
-The vertical lines that join a net to its tracks run the full height of the band, so both crossovers are screened alike from the rows below. The vss rail runs through the middle of the output band, between its two crossovers.
+Each band (_sense_band) has four met2 tracks, and every track carries one net on one side of x = 3000 and its twin on the other. In each pair of tracks one net steps across in met2 at x = 3000 while its twin passes under on met1 and turns to the other track 370 nm past the middle. The lower pair is the upper one mirrored in the band's middle line with the twins exchanged, so each net crosses once over and once under. The internal nodes' band is drawn as its own mirror image about x = 3000, with its turns at x = 2.63 um (see the design failures).
 
 ## Ports
 
 | Port | Layer | Where |
 |---|---|---|
-| bl, blb | met1, 170 nm | x = 945 and 5055, from the top edge to the gate pad above the upper input row |
-| sae | met2 rail | y = -11.755 um, over the PMOS row, whole width |
-| sa_q_n, sa_qb_n | met1, 170 nm | x = 2400 and 3600, across the bottom edge |
-| vdd | met2 rail | y = -12.685 um, under the PMOS row, whole width |
-| vss | met2 rail | y = -9.215 um, whole width |
-
-The tail node has its own met2 track over the lower latch row. It stops 280 nm inside the side edges, so it does not join the neighbouring amplifier.
+| bl, blb | met1, 170 nm | x = 945 and 5055 nm, in at the top edge |
+| vss | met2 rail | y = -1.45 um, whole width, port at the left edge |
+| sae | met2 rail | y = -7.385 um, between the latch strips and the PMOS row, whole width, port at the left edge |
+| vdd | met2 rail | y = -8.805 um, under the PMOS row, whole width, port at the left edge |
+| sa_q_n, sa_qb_n | met1, 170 nm | x = 2400 and 3600 nm, across the bottom edge |
 
 ## Layout offset testbench
 
-The row sense_amp_layout_offset holds the offset that the drawing adds to the circuit. The command bench benches/layout_offset/layout_offset.py writes four decks from benches/layout_offset/search.sp, which is the offset search of benches/offset.sp (bisection of v(bl)-v(blb) over +-80 mV in 12 steps, the same bitline sources, SAE buffer and loads) with no mismatch. It searches the extracted amplifier from the sign-off netlist and the schematic one, read from cells/sense_amp.spice under the name sense_amp_schematic. Each view is searched once with the output latch holding 1 and once holding 0, because the latch's input loading alone pulls the result about 1.5 mV (up to 2.8 mV at ff_cold) toward the value it holds. The mean of the two searches cancels that pull, and the figure is
+The row sense_amp_layout_offset holds the offset that the drawing adds to the circuit. The command bench benches/layout_offset/layout_offset.py writes four decks from benches/layout_offset/search.sp, which is the offset search of benches/offset.sp (bisection of v(bl)-v(blb) over +-80 mV in 12 steps, the same bitline sources, SAE buffer and loads) with no mismatch. It searches the extracted amplifier from the sign-off netlist and the schematic one, read from cells/sense_amp.spice under the name sense_amp_schematic. Each view is searched once with the output latch holding 1 and once holding 0, because the latch's input loading alone pulls the result about 1.5 mV (up to 2.9 mV at ff_cold) toward the value it holds. The mean of the two searches cancels that pull, and the figure is
 
     layout_offset_mv = |mean extracted - mean schematic|
 
@@ -50,64 +51,122 @@ The bench exits non-zero when a search fails, prints no offset or reaches the en
 
 ## Results
 
-DRC, LVS and extraction were run with a scratch configuration that includes the column limits and lists sense_amp with its layout and output_latch without one (`signoff run <scratch> --only drc,lvs,pex`). KLayout and Magic DRC pass, LVS matches and the extraction passes.
+The figures before are those of the previous drawing (13.3 um high, four horizontal diffusion rows and three crossing bands, commit 2deb2a7), taken with the same commands.
 
-Three copies side by side at the 6000 nm pitch, as one scratch top cell, pass KLayout DRC (`signoff run <scratch> --only drc`).
+Extracted wire, the sum of every capacitor on the net in build/extracted/sense_amp.spice (`signoff extract signoff/column.toml sense_amp`), in fF:
 
-Layout offset at every corner, from `signoff run <scratch> --only spec,faults -j 2` (all figures in mV):
+| Net | Before | After |
+|---|---|---|
+| sa_q_n | 6.47 | 4.82 |
+| sa_qb_n | 6.43 | 4.81 |
+| bl_drain | 4.33 | 4.29 |
+| blb_drain | 4.31 | 4.29 |
+| tail | 3.78 | 3.18 |
+| sae | 2.51 | 2.54 |
+| bl | 5.89 | 2.04 |
+| blb | 5.88 | 1.92 |
+| bl to blb | 2.38 | 0.40 |
 
-| Corner | Extracted, holding 1 / 0 | Schematic, holding 1 / 0 | layout_offset_mv | With drain detour |
-|---|---|---|---|---|
-| tt | -1.5430 / 1.5039 | -1.5430 / 1.5430 | 0.0195 | 9.1797 |
-| ss_hot | -0.4883 / 0.2930 | -0.4883 / 0.4883 | 0.0977 | 8.1445 |
-| ff_cold | -2.5977 / 2.7930 | -2.7539 / 2.7539 | 0.0977 | 9.6875 |
-| fastn_hot | -1.1914 / 1.0742 | -1.2305 / 1.2305 | 0.0586 | 9.2187 |
-| slown_cold | -0.8398 / 0.9180 | -0.8008 / 0.8008 | 0.0391 | 6.6602 |
+Of each output's 4.8 fF, 2.35 fF is to its twin. By the geometry, most of it is in the latch rows, where each output's li lies beside the other output's gate, in the two output lines that run 440 nm apart down to the PMOS, and in the band. Each internal node couples 1.28 fF to its twin and 1.5 fF to vss, mostly through its li rows beside the dummy gates and through the band.
 
-The output latch had no layout yet when these figures were taken, so the latch in them is its schematic. The amplifier is the extracted one in every figure above. signoff/column.toml now holds the row with all three column circuits drawn.
+Sign-off of the column circuits (`signoff run signoff/column.toml -j 3`) passes: KLayout and Magic DRC, LVS, extraction, write_flip_time (0.567 ns at ss_hot) and output_latch_time (0.363 ns at ss_hot), both unchanged, and the layout offset at every corner, in mV:
 
-The planted fault sense_amp_drain_detour takes the upper bl input drain the long way round on met1 (up, across and down beside the dummy) instead of straight down on li. It changes no connection. With the patch applied, `signoff run <scratch> --only drc,lvs` passes, and the row reads 6.7 to 9.7 mV (last column), so the fault is caught at every corner.
+| Corner | Extracted, holding 1 / 0 | Schematic, holding 1 / 0 | layout_offset_mv | Before | With drain detour |
+|---|---|---|---|---|---|
+| tt | -1.0742 / 1.7773 | -1.8164 / 1.5820 | 0.4688 | 0.0195 | 2.8516 |
+| ss_hot | -0.1367 / 0.6836 | -0.6836 / 0.4492 | 0.3906 | 0.0781 | 2.5391 |
+| ff_cold | -2.0898 / 2.8711 | -3.0664 / 2.7930 | 0.5273 | 0.1367 | 3.0469 |
+| fastn_hot | -0.6445 / 1.5039 | -1.4648 / 1.1914 | 0.5664 | 0.0586 | 2.8711 |
+| slown_cold | -0.7227 / 0.8398 | -0.9961 / 0.8008 | 0.1563 | 0.0586 | 2.0312 |
+
+The drawing adds up to 0.57 mV, against 0.14 mV before. The figure comes from a few tens of aF of unequal coupling where the bands' crossovers pass the bitlines' lower gates and the latch, and where the bitlines cross (see Sensitivity and the design failures).
+
+The planted fault tests/faults/sense_amp_drain_detour.patch takes the line from bl's upper input drain to the band the long way round on met1, out over the input strip's lower gate to x = 1.3 um and back. It changes no connection. With the patch applied, `signoff run signoff/column.toml --only drc,lvs` passes and `git apply --check` takes the patch. The faults section of the sign-off run catches it at every corner (last column).
+
+Sixteen copies side by side as one flattened scratch top cell, and the stack that layout/plot_column.py writes (the core with sixteen write drivers, sense amplifiers and output latches under its foot, flattened), give no violation with the kit's KLayout deck (`klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd feol=1 -rd beol=1 -rd offgrid=1 -rd threads=1`).
+
+| Figure | Before | After |
+|---|---|---|
+| Sense amplifier | 6.00 x 13.315 um (79.89 um2) | 6.00 x 9.02 um (54.12 um2) |
+| Column stack, write_driver + sense_amp + output_latch | 22.24 um high | 17.945 um high |
+| 16 column stacks | 96.0 x 22.24 um (2135 um2) | 96.0 x 17.945 um (1723 um2) |
+| Read access at ss_hot | 1.698 ns | 1.646 ns |
+| Read energy at tt | 7.10 pJ | 6.93 pJ |
+| Split at SAE, ss_hot / tt | 1187 / 1410 mV | 1391 / 1619 mV |
+
+The read figures come from `signoff sim signoff/batram.toml read --corner tt,ss_hot -j 2`, on the whole macro with the column circuits drawn. The model bench's rows still hold (`signoff sim signoff/batram.toml model --corner tt,ss_hot -j 2`, model_agreement 2.2%, model_split 2.3%, model_access 1.676 ns at ss_hot).
 
 ## Drawn against schematic
 
-The offset bench of the macro configuration now samples the extracted amplifier (`signoff sim signoff/batram.toml offset --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 4`, 30 samples a corner). The schematic figures are those of the Sense amplifier note.
+The offset bench of the macro configuration samples the extracted amplifier (`signoff sim signoff/batram.toml offset --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 3`, 30 samples a corner). The schematic figures are those of the Sense amplifier note.
 
 | Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|
-| Offset sigma, drawn (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
+| Offset sigma, drawn (mV) | 6.42 | 6.03 | 6.25 | 6.53 | 5.78 |
+| Offset sigma, drawn before (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
 | Offset sigma, schematic (mV) | 7.55 | 7.48 | 7.24 | 7.94 | 6.82 |
-| Decision, drawn (ps, mean) | 217 | 364 | 136 | 268 | 292 |
+| Decision, drawn (ps, mean) | 207 | 346 | 131 | 257 | 280 |
+| Decision, drawn before (ps) | 217 | 364 | 136 | 269 | 292 |
 | Decision, schematic (ps) | 154 | 256 | 95 | 190 | 211 |
-| Energy a read with latch and outputs, drawn (fJ, mean) | 265 | 213 | 315 | 210 | 209 |
+| Energy a read with latch and outputs, drawn (fJ, mean) | 259 | 208 | 309 | 206 | 204 |
+| Energy, drawn before (fJ) | 265 | 213 | 315 | 210 | 209 |
 
-The sigma is 8 to 18% higher. Each side is now two fingers, and the kit scales a device's threshold mismatch by a factor of its own width, so a 2 um finger draws more than half of a 4 um device would (about 13% more for the whole amplifier, Real-number model and its bench, Drawn amplifier). The row holds with 1.07 mV to spare at fastn_hot.
+The sizes did not change, and the schematic's junctions and latch dummies follow the drawing. With the same 30 samples the sigma fell by about a quarter, and 100 samples at fastn_hot, the worst corner, give 7.73 mV (`signoff sim signoff/batram.toml offset --samples 100 --corner fastn_hot -j 3`), so the row holds with 2.3 mV to spare. Thirty samples estimate a sigma only to about 13%.
 
-The drawn amplifier decides about 40% later and takes about 35% more energy. Its extraction puts 6.5 fF of wiring on each output (sa_q_n, sa_qb_n), 4.3 fF on each internal node and 3.8 fF on the tail, all of which swing rail to rail on every read, against a few fF of junction on the schematic. The crossing bands and the lines that run the full height of each band are most of it.
+The drawn amplifier still decides about a third later than its schematic and takes about 30% more energy. The outputs' wire fell by a quarter and the bitlines' coupling by a factor of six, but the internal nodes kept their wire, and each output still couples half its wire to its twin.
 
 ## Coupling between the bitlines
 
-bl and blb pass each other in the upper crossing band, and the extraction has 2.38 fF directly between them. On a read, BLB then follows BL down: in the model bench's column run at ff_cold the high bitline fell from 2.04 to 1.78 V while the low one went to ground (`signoff sim signoff/batram.toml model --corner ff_cold`, its bitline_slew deck rerun with both bitlines written out). That takes about 13% off the split and its slew, and with the amplifier's own bitline wiring the column's slew fell by about a third (6461 against 9570 mV/ns at tt). No row is near its limit because of it, since the split at SAE is still over 1.1 V. When the amplifier is sized down to the offset row for a smaller split, the bitline crossing should be drawn with less coupling, for example with the tracks apart or a shield that both nets see alike.
+bl and blb now pass each other only where bl crosses over blb near the top edge and where each runs down to its lower gate in the other half. The extraction has 0.40 fF directly between them, against 2.38 fF before. At SAE the split is 204 mV larger at ss_hot than before (read bench, table above).
 
 ## Height
 
-The cell is 13.3 um high against the 7 um that the floor plan aimed at. The diffusion alone takes 7 um (two 2 um input rows, two 1.5 um latch rows), before the PMOS row, the spacing between rows and the three crossing bands. We kept the common centroid of both pairs, because the latch NMOS pair adds its threshold mismatch to the input nearly one to one.
+The cell is 9.02 um high, against 13.3 um before and an aim of about 8 um. The input strips take 3.4 um (four 0.5 um gates and five contact rows), the latch strips 3.3 um with the tail fingers, the PMOS row 1.0 um, and the bitline crossing, the n-well spacing and the rails the rest. The two bands lie over the strips, so they cost no height. We kept the common centroid of both pairs, because the latch NMOS pair adds its threshold mismatch to the input nearly one to one.
 
 ## Sensitivity
 
-The figure is very sensitive to capacitance on the internal nodes. With a capacitor added to the extracted netlist in a scratch copy of the bench, 0.1 fF more on bl_drain moved the offset by about 4 mV at tt, and an unequal coupling from bl or blb to the tail or sae gave 20 to 30 mV/fF. A twin pair must therefore match to a few aF.
+The layout offset is very sensitive to unequal coupling. One 0.1 fF capacitor from a bl-side net to another net, added to the schematic in a scratch copy of the bench's decks, moves the mean offset at tt by these amounts (mV):
+
+| Pair | mV | Pair | mV |
+|---|---|---|---|
+| sa_q_n to sae | +9.0 | bl to sae | -3.8 |
+| bl_drain to sa_qb_n | +7.5 | sa_q_n to tail | -3.8 |
+| bl_drain to sae | +5.0 | bl_drain to sa_q_n | -3.2 |
+| bl to bl_drain | +3.4 | bl to blb_drain | -1.8 |
+| bl_drain to vss or vdd | +3.1 | bl to sa_qb_n | -1.6 |
+| sa_q_n to vss or vdd | +2.8 | bl to vss or vdd | -0.5 |
+| bl to tail | +2.0 | bl to sa_q_n, bl_drain to tail | +0.9 |
+
+A twin pair must therefore match to a few aF. Weighted by these figures, the differences between each extracted coupling and its twin's predict the tt figure of a drawing to within about 0.4 mV, which made the attempts below quick to compare.
 
 ## Design failures
 
-**Bitlines beside the tail track.** The first layout read 2.75 mV at tt (`signoff sim <scratch> layout_offset --corner tt`). The extracted netlist (`signoff extract`) had 175 aF more between bl and tail than between blb and tail, from bitline tracks that ran next to the tail track. The bitline crossing was moved to a band of its own over the upper input row, far from the tail track.
+Each attempt's offset is from `signoff sim signoff/column.toml layout_offset --corner tt`, and its wire from `signoff extract` on a scratch configuration that includes the column limits and lists sense_amp with that attempt's GDS. All attempts have the floor plan above unless stated.
 
-**One crossover per pair.** With a single crossover the net that passes under it on met1 couples about 120 aF more to the devices below than its twin, which steps over in met2. The offset was 1.46 mV at tt. Two crossovers per band, mirror images of each other, let each net pass under once, which gave 1.29 mV.
+| Attempt | Offset at tt (mV) | sa_q_n (fF) | bl_drain (fF) | tail (fF) | bl to blb (fF) |
+|---|---|---|---|---|---|
+| 1, li under-paths | 2.99 | 5.16 | 4.40 | 2.96 | 0.56 |
+| 2, one bundle of straight tracks | 2.05 | 4.86 | 3.54 | 2.78 | 0.56 |
+| 3, bands, crossovers turned half a turn | 0.98 | 4.80 | 4.37 | 3.14 | 0.60 |
+| 4, bands, lower crossover mirrored in the band's middle | 1.64 | 4.96 | 4.70 | 3.14 | 0.60 |
+| 5, short internal nodes' band | 0.86 | 4.81 | 4.29 | 3.18 | 0.40 |
+| 6, internal nodes' band drawn as its mirror image | 0.63 | 4.81 | 4.29 | 3.18 | 0.40 |
+| 7, latch gates swapped in the gap (drawn) | 0.47 | 4.82 | 4.29 | 3.18 | 0.40 |
 
-**Unscreened crossover.** The vertical lines that feed a band stopped at the track that they served, so one of the two crossovers was open to the latch gates below and the other was not. The offset was 1.11 mV at tt. Running every line the full height of its band brought it to 0.90 mV, but ff_cold still read 0.996 mV.
+**Under-paths on li.** In the first bands the net that passed under a crossover did so on li, right over the diffusion rows, so it coupled to the devices below far more than its twin, which stepped over in met2. The offset was 2.99 mV. The under-paths moved to met1.
 
-**vss rail beside one crossover.** The vss rail ran 465 nm above the output band's upper crossover, which added 24 aF between sa_q_n and vss and none to sa_qb_n. The rail now runs between the two crossovers of the output band, and every corner reads 0.1 mV or less.
+**One bundle of straight tracks.** The internal nodes and the outputs ran on four straight met2 tracks, each net from its line in one half to its line in the other, passing over its twin's line on the way. The order of the tracks was that of the twins turned half a turn, which needs no crossover and gave the least wire of all attempts. The cell around the bundle is not symmetric in the same way, though. bl_drain's track, on top, faced the bitlines' lower gates and blb_drain's, at the bottom, faced the latch, and the offset was 2.05 mV. The pairs went into two bands with crossovers, each over rows that are nearly the same above and below.
 
-**vss shields between bands.** Extra vss lines between the bands, meant as shields, made the offset worse (1.68 mV at tt), because they added more unequal coupling than they removed. They were taken out.
+**Crossovers turned half a turn.** In each band the lower crossover was the upper one turned half a turn about the band's middle. Each net then had its turn on a different side, next to different neighbours, and the offset was 0.98 mV with 0.60 fF between the bitlines. Mirroring the lower crossover in the band's middle line with the twins exchanged (attempt 4) was meant to fix that.
 
-**Drop in the latch cross-coupling.** An earlier cross-coupling needed an 800 nm jog between the latch rows. Swapping source and drain in the upper latch row made it a single li step, and the cell became 0.8 um shorter.
+**Facing crossovers.** In attempt 4 the internal nodes' lower crossover and the outputs' upper one had their turns at the same x = 3.37 um, 195 nm apart. The extraction had 37 aF more between bl_drain and sa_qb_n than between their twins, worth about 2.8 mV, and the offset was 1.64 mV. The internal nodes' band was also 3.3 um long, because bl_drain's line stood at x = 1.36 um. bl_drain's line moved next to the gap (x = 2.15 um), which shortened the band's interleaved part to 1.7 um and cut 0.6 fF from each internal node's coupling to its twin, and the outputs' band moved 150 nm down. bl's line over its input strip moved from x = 2.28 to 1.75 um, blb crosses under bl on met1 instead of li, and the vss rail moved from y = -0.95 to -1.45 um, which took the bitline coupling from 0.60 to 0.40 fF. The offset was 0.86 mV.
 
-**DRC.** The first DRC runs found li notches where the dummies' vss bars met, contacts without enough li enclosure (li.5), gaps between neighbouring pads narrower than the spacing rule, and crossover met1 paths below the minimum area. The li was squared off, the gaps were filled and the met1 paths lengthened, and one tail contact was moved.
+**Owner of the crossovers.** Which net owns a crossover's under-path and turn decides which pairs get its excess coupling. In attempt 5 the internal nodes' band added 29 aF between bl_drain and sa_qb_n, which weighs 7.5 mV per 0.1 fF, and 27 aF between bl and blb_drain. Drawn as its own mirror image, with its turns at x = 2.63 um, the band puts a similar excess between blb_drain and sa_qb_n instead, which weighs 3.2 mV per 0.1 fF, and the offset fell to 0.63 mV. The other way round reads 0.98 mV on the final drawing.
+
+**Output poly under the band.** The upper latch gate (sa_qb_n on the left) crossed the gap to x = 2.675 um, 245 nm below the internal nodes' lower crossover. The two latch gates now swap their places in the gap, which is the same cross-coupling mirrored in the latch's middle line, and the offset fell to 0.47 mV at tt and 0.57 mV at worst (fastn_hot).
+
+**Shields that did not help.** A vss met2 spine down the middle between the bitlines' lower lines left the bitline coupling at 0.40 fF and moved the predicted offset by 0.2 mV. Dummy met2 pads on the facing tracks of the bands moved it by less than 0.3 mV in either direction. Neither was kept. Shielding a whole band would need about 0.6 um more height.
+
+**Band positions.** Moving either band by 50 to 300 nm with the same crossovers never lowered the predicted offset by more than 0.1 mV. The figure comes from the crossovers' neighbours more than from the distance between the bands.
+
+**DRC.** The first runs found met1 and met2 notches where a line's via, a crossover's via and a drain contact came close, bl's upper gate contact too close to bl_drain's drain contact, a lower gate contact too close to the tail's li, and the tail line's contact too close to the vss rail's via. The pads were joined or widened, bl's line moved out to x = 1.75 um, the lower gate contacts moved to y = -2.39 um, and the vss rail to y = -1.45 um.
