@@ -57,15 +57,6 @@ def licon_column(cell, x, top, bottom, mirror=None):
         y -= 340
 
 
-def mcon_column(cell, x, top, bottom, mirror=None):
-    """li to met1 contacts at pitch 360, centred between top and bottom."""
-    count = (top - bottom + 190) // 360
-    y = top - (top - bottom - (count * 360 - 190)) // 2
-    for _ in range(count):
-        box(cell, MCON, x - 85, y - 170, x + 85, y, mirror)
-        y -= 360
-
-
 def poly_contact(cell, x, y, tall, pad=True, mirror=None):
     """Poly contact with its li, and with pad its poly. With tall, the 80 nm
     enclosures of poly and li lie above and below the contact."""

@@ -9,15 +9,16 @@ vground vss 0 0
 * Both inputs rest high and one falls at a time, as the sense amplifier's
 * outputs do. Each comes from an inv_1 loaded by camp. The amplifier's other
 * output dips while it decides and slows the latch, which an inverter does
-* not do, so camp is more than the amplifier's own node holds. At 30 fF the latch
-* time is at least the one behind the amplifier's schematic at every corner.
+* not do, so camp is more than the amplifier's own node holds. At 45 fF the latch
+* time is at least the mean one behind the extracted amplifier in the offset
+* bench at every corner; 30 fF covered only the amplifier's schematic.
 * Reset first clears the latch, then set and reset each move both outputs.
 vset set_src 0 pwl(0 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0)
 vreset reset_src 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0)
 xset set_src vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1
 xreset reset_src vss vss vdd vdd reset_n sky130_fd_sc_hd__inv_1
-camp_set set_n vss 30f
-camp_reset reset_n vss 30f
+camp_set set_n vss 45f
+camp_reset reset_n vss 45f
 
 * BLOCK UNDER TEST
 xlatch set_n reset_n q qb vdd vss output_latch
