@@ -101,6 +101,18 @@ benches/column/output_latch_delay.sp clears the latch with reset_n, then sets it
 
 The table was made on the latch as first sized. We repeated the comparison on the resized latch's schematic, and camp at 30 fF still gives the longer time at every corner (0.202 against 0.195 ns at tt, 0.290 against 0.280 ns at ss_hot, 0.149 against 0.142 ns at ff_cold, 0.236 against 0.235 ns at fastn_hot, 0.252 against 0.233 ns at slown_cold, the same two benches on a scratch configuration with both cells on their schematics, `signoff sim <scratch> output_latch_delay offset --samples 0`).
 
+**Stand-in checked against the drawn amplifier.** With both column cells drawn, the comparison was repeated on the extractions, against the mean latch time of the 30 mismatch samples of the offset bench (`signoff sim signoff/batram.toml offset --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 2`, on the redrawn amplifier and the resized latch). At 30 fF the bench was 1.5 to 5% faster than the latch behind the extracted amplifier at every corner (0.358 against 0.364 ns at ss_hot, 0.287 against 0.303 ns at fastn_hot), so camp went to 45 fF, the least of 40, 45 and 50 fF that is at or above that mean at every corner (`signoff sim signoff/column.toml output_latch_delay --corner tt,ss_hot,ff_cold,fastn_hot,slown_cold -j 5`):
+
+| Corner | Behind the extracted amplifier, mean (max) of 30 samples (ns) | camp 30 fF (ns) | camp 40 fF (ns) | camp 45 fF (ns) | camp 50 fF (ns) |
+|---|---|---|---|---|---|
+| tt | 0.252 (0.268) | 0.246 | 0.259 | 0.265 | 0.270 |
+| ss_hot | 0.364 (0.395) | 0.358 | 0.374 | 0.381 | 0.388 |
+| ff_cold | 0.182 (0.190) | 0.180 | 0.188 | 0.192 | 0.196 |
+| fastn_hot | 0.303 (0.321) | 0.287 | 0.301 | 0.308 | 0.314 |
+| slown_cold | 0.310 (0.339) | 0.308 | 0.327 | 0.336 | 0.345 |
+
+The slowest samples come from amplifiers with a large offset, which decide late on the offset bench's 110 mV split and let their outputs fall slowly. At the macro's split of more than 1 V they do not arise, but once the split is cut toward 100 mV the row's margin at ss_hot (0.381 against 0.40 ns) is the one to watch.
+
 The extracted latch is 21 to 24% slower than its schematic in this bench (0.246 against 0.202 ns at tt, 0.358 against 0.290 ns at ss_hot). It was 13 to 16% slower before the resizing (0.254 against 0.220 ns at tt, 0.363 against 0.314 ns at ss_hot), because the wiring has not shrunk with the gates.
 
 ## Fault

@@ -88,6 +88,25 @@ The first part is the bitline precharge and equalize. It also holds the array's 
 
 The low bitline of every column falls to ground in every read (BL0 is below 1 mV from 75.94 ns until the precharge), because the word line stays up until the CLK fall. The precharge therefore refills a full 1.8 V swing on one line of every column, besides the kick on the other.
 
+## Steps of the leaner column
+
+The bench was run on each landed step of the leaner column, each step in its own clone built with `make all` (`signoff sim signoff/batram.toml energy --corner tt`). A is the macro before any circuit change, B adds the resized output latch alone, C the redrawn sense amplifier alone, and D both, as merged (commit 76d7a6d). Figures in pJ at tt:
+
+| Block | A, before | B, latch | C, amplifier | D, both |
+|---|---|---|---|---|
+| core, with precharge | 1.189 | 1.190 | 1.033 | 1.040 |
+| row decoder, with address latches | 0.777 | 0.778 | 0.777 | 0.778 |
+| control, with WRITE latch and SAE driver | 1.757 | 1.757 | 1.764 | 1.768 |
+| sense timer | 0.072 | 0.072 | 0.071 | 0.072 |
+| 16 write drivers | 0.133 | 0.133 | 0.132 | 0.133 |
+| 16 sense amplifiers | 2.171 | 2.167 | 2.162 | 2.131 |
+| 16 output latches, with the Q and QB loads | 0.996 | 0.763 | 0.989 | 0.773 |
+| Sum of the blocks | 7.095 | 6.860 | 6.927 | 6.694 |
+| Unmetered macro (energy_pj) | 7.101 | 6.860 | 6.927 | 6.694 |
+| \|Sum - unmetered\| / unmetered (%) | 0.094 | 0.009 | 0.0002 | 0.002 |
+
+The latch's resizing saves 0.23 pJ in the latches themselves. The redrawn amplifier saves 0.16 pJ, nearly all of it in the core's figure: its bitlines carry about 4 fF less wire each and couple 2 fF less to each other, so the precharge refills less charge (core_precharge_pj 0.995 in A, 0.853 in D), and the kick on the high bitline is larger (575 against 533 mV on average, kick_mv), because the input gates' charge now lands on a bitline with less wire. The amplifiers' own figure moved by 2%, because the internal nodes kept their wiring and most of the rest is the charge of the devices themselves, whose sizes did not change (Sense amplifier layout, Results).
+
 ## Runs
 
 | Run | Command | Wall time | Peak memory |

@@ -111,7 +111,16 @@ The offset bench of the macro configuration samples the extracted amplifier (`si
 | Energy a read with latch and outputs, drawn (fJ, mean) | 259 | 208 | 309 | 206 | 204 |
 | Energy, drawn before (fJ) | 265 | 213 | 315 | 210 | 209 |
 
-The sizes did not change, and the schematic's junctions and latch dummies follow the drawing. With the same 30 samples the sigma fell by about a quarter, and 100 samples at fastn_hot, the worst corner, give 7.73 mV (`signoff sim signoff/batram.toml offset --samples 100 --corner fastn_hot -j 3`), so the row holds with 2.3 mV to spare. Thirty samples estimate a sigma only to about 13%.
+The sizes did not change, and the schematic's junctions and latch dummies follow the drawing. The 30-sample sigma fell by about a quarter, more than the drawing can explain on its own, so 100 samples at fastn_hot, the worst corner, were run on both drawings (`signoff sim signoff/batram.toml offset --samples 100 --corner fastn_hot -j 4`). Thirty samples estimate a sigma only to about 13%, and the 30 drawn here sit low.
+
+| 100 samples at fastn_hot | Offset sigma (mV) |
+|---|---|
+| Former drawing and former output latch (commit 1c1abb6) | 9.37 |
+| This drawing, former output latch | 7.73 |
+| This drawing with the resized output latch (commit 76d7a6d) | 7.77 |
+| Schematic amplifier and latch, resized latch (same command with --schematic) | 7.03 |
+
+The drawing now adds about 10% to the schematic's sigma, against about 33% before, and the row holds with 2.2 mV to spare where the former drawing had 0.6 mV. With 30 samples the former drawing read 8.93 mV, so its 100-sample figure was 5% higher, and this one reads 6.66 mV with 30 samples and the resized latch, 17% under its 100-sample figure.
 
 The drawn amplifier still decides about a third later than its schematic and takes about 30% more energy. The outputs' wire fell by a quarter and the bitlines' coupling by a factor of six, but the internal nodes kept their wire, and each output still couples half its wire to its twin.
 
