@@ -6,9 +6,12 @@ that the plan failed, with its severity, the fix now in the design and the test
 or run that shows the fix. A second reading of the plan, also without
 simulation, gave cases A1 and A2. Findings 8 to 12 come from a reading of the
 plan together with the first cut's netlists, decks and read waveforms.
-Findings 13 to 16 come from a reading of the landed macro as a whole, and 17
+Findings 13 to 16 come from a reading of the landed macro as a whole, 17
 to 21 from a reading of the plan for the drawn periphery, the whole macro and
-the later views.
+the later views, and 32 to 36 from a reading of the macro with its column
+circuits drawn and of the plan for a leaner column. Findings 22 to 31 and 37
+to 39 belong to steps not built yet (the production self-test and the early
+sense) and are entered with them.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +289,66 @@ the later views.
        rows (finding 15) stand whatever the timing.
      - Rows ``kickback_level`` and ``precharge_gap`` and the goal
        ``write_trip_fast`` in CI.
+   * - 32
+     - The README's main job fails on a fresh clone: ``make bist`` calls
+       signoff before any GDS exists, because the target does not draw the
+       layouts that ``signoff/batram.toml`` names. CI draws them first with
+       ``make all`` and never sees it.
+     - high
+     - ``bist``, ``retention`` and ``bitcell200``, every target that calls
+       signoff, depend on ``layout``.
+     - ``tests/test_make_targets.py``: ``make -n`` of each such target on a
+       copy of the tree with no build/ must draw every cell with a layout key
+       in its configuration before the first signoff call, and a Makefile
+       without that step is refused. ``make bist`` on a fresh clone of commit
+       2deb2a7 with an empty HOME: 0 bit errors at tt and at 1.5 V.
+   * - 33
+     - With a pulsed word line the kickback row watches a high bitline that
+       no cell faces and fails a design that disturbs nothing.
+     - medium
+     - The row is to look at the high bitline only while the selected word
+       line is above 10% of VDD. The word line is not pulsed yet, so the row
+       is unchanged.
+     - Not built yet: the sense-early step pulses the word line and changes
+       the row with it. ``kickback_level`` in CI reads 1073 mV at fastn_hot.
+   * - 34
+     - The drawn amplifier's wiring costs about 40% of its speed, 35% of its
+       energy and 13% of the split, and the cell is 13.3 um high against 7.
+     - medium
+     - The amplifier is redrawn on strips that run down the cell, 9.02 um
+       high, with bl and blb coupling 0.40 fF (2.38 fF before), 4.8 fF on
+       each output (6.5) and 3.2 fF on the tail (3.8); the internal nodes
+       keep 4.3 fF. The sizes are unchanged. The output latch is resized for
+       one inv_1 and 5 fF. Read access at ss_hot 1.642 ns (1.698 before),
+       read energy at tt 6.69 pJ (7.10), split at ss_hot 1391 mV (1187).
+     - ``signoff/column.toml`` rows and fault, ``sense_offset_sigma`` (6.66
+       mV with 30 samples, 7.77 mV with 100 at fastn_hot outside CI, 9.37
+       mV for the former drawing), the ``energy`` bench and the read rows in
+       the CI run of commit f6d918e. Attempts in
+       ``doc/notes/sense_amp_layout.md`` and ``doc/notes/output_latch.md``.
+   * - 35
+     - Eight macro runs fill the machine's memory, and a run killed by the
+       kernel is reported as a row with no value.
+     - medium
+     - The README records the peak memory of one macro run and how many
+       signoff starts at once. The energy bench runs its two macro reads in
+       sequence, never beside each other.
+     - CI run of commit f6d918e: one ngspice run of the macro holds 2.36 GB,
+       eight ran at once, and the machine's used memory peaked at 18.6 GB of
+       24 GB (README).
+   * - 36
+     - The energy breakdown cannot come from supply currents of the macro as
+       it stands: it has one supply, a meter inside it would be an ideal
+       source that fails LVS once it is drawn, and ``.probe`` on a nested
+       instance is dropped with a warning only.
+     - medium
+     - ``scripts/gen_batram.py`` also types out a bench-side copy of the top
+       level in which each of seven block groups takes its supply through
+       its own 0 V source. The energy bench plays the read bench's sequence
+       at tt on the macro and on the copy, and prints each block's energy
+       over the read energy's cycle and the difference of their sum from
+       the unmetered macro. The SAE line's charge lands in control and the
+       kick in the core's precharge (``doc/notes/energy.md``).
+     - Row ``energy_breakdown`` (at most 0.5%, 0.002% in the CI run of
+       commit f6d918e), ``make check-generated`` and
+       ``tests/test_energy_bench.py``.

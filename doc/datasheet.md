@@ -15,7 +15,7 @@ extracted core and columns (with the decoder, control and timer on their
 schematics), an extracted block alone, a schematic, the real-number model,
 or the BIST's routed layout.
 
-Figures are from the CI run of 2026-12-25 on a fresh clone of commit 063f5b3
+Figures are from the CI run of 2026-12-26 on a fresh clone of commit f6d918e
 with an empty HOME (`.ci/run`: `signoff run signoff/batram.toml`, `signoff
 run signoff/column.toml` and `signoff run signoff/core.toml`, each with
 verdict SIGNOFF PASS), called "the CI run" below, unless a line names another
@@ -62,11 +62,11 @@ farthest word after a read of the nearest, with every output moving.
 
 | Corner | Process, VDD, T | Access (ns) | Setup (ns) | Hold (ns) | Readback errors |
 |---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 1.155 | 0.5 | 0.3 | 0 |
-| ss_hot | ss, 1.62 V, 125 C | 1.698 | 0.5 | 0.3 | 0 |
-| ff_cold | ff, 1.98 V, -40 C | 0.810 | 0.5 | 0.3 | 0 |
-| fastn_hot | sf, 1.62 V, 125 C | 1.421 | 0.5 | 0.3 | 0 |
-| slown_cold | fs, 1.62 V, -40 C | 1.417 | 0.5 | 0.3 | 0 |
+| tt | tt, 1.8 V, 27 C | 1.116 | 0.5 | 0.3 | 0 |
+| ss_hot | ss, 1.62 V, 125 C | 1.642 | 0.5 | 0.3 | 0 |
+| ff_cold | ff, 1.98 V, -40 C | 0.788 | 0.5 | 0.3 | 0 |
+| fastn_hot | sf, 1.62 V, 125 C | 1.360 | 0.5 | 0.3 | 0 |
+| slown_cold | fs, 1.62 V, -40 C | 1.369 | 0.5 | 0.3 | 0 |
 
 The limit on access is 4.0 ns at ss_hot. Setup and hold are the times that
 the bench tests, not a search for the least that works: it moves A, D and
@@ -85,13 +85,13 @@ that any column's high bitline reaches there.
 
 | Corner | CLK to wl15 (ns) | CLK to dummy (ns) | CLK to SAE (ns) | Split (mV) | Kickback (mV) | Lowest high bitline (mV) | Energy per read (pJ) | Gap (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.440 | 0.446 | 0.714 | 1410 | 520 | 1155 | 7.10 | 166 |
-| ss_hot | 0.623 | 0.630 | 1.022 | 1187 | 466 | 1060 | 5.92 | 251 |
-| ff_cold | 0.320 | 0.324 | 0.514 | 1593 | 582 | 1241 | 8.42 | 110 |
-| fastn_hot | 0.539 | 0.547 | 0.860 | 1245 | 481 | 1023 | 5.74 | 202 |
-| slown_cold | 0.520 | 0.526 | 0.865 | 1300 | 410 | 1099 | 5.74 | 211 |
+| tt | 0.440 | 0.446 | 0.713 | 1619 | 575 | 1215 | 6.69 | 166 |
+| ss_hot | 0.622 | 0.629 | 1.020 | 1391 | 501 | 1117 | 5.59 | 252 |
+| ff_cold | 0.320 | 0.324 | 0.513 | 1810 | 658 | 1302 | 7.97 | 110 |
+| fastn_hot | 0.539 | 0.547 | 0.859 | 1432 | 532 | 1073 | 5.45 | 202 |
+| slown_cold | 0.520 | 0.526 | 0.864 | 1494 | 454 | 1160 | 5.41 | 211 |
 
-The limit on read energy is 8 pJ at tt. The split at SAE is more than 1.1 V
+The limit on read energy is 8 pJ at tt. The split at SAE is more than 1.3 V
 at every corner, far above the 40 mV that the sense margin needs
 (doc/notes/macro.md). CLK to word line and to SAE run to each line at 50%.
 The dummy word line carries 32 access gates like a real one and reaches 50%
@@ -99,10 +99,40 @@ The dummy word line carries 32 access gates like a real one and reaches 50%
 
 With the word line still high after SAE, the selected cell's high node faces
 the kicked bitline like a weak write. Two project rows share the level
-L = 950 mV: the lowest high bitline, at least L at every corner (1023 mV at
+L = 950 mV: the lowest high bitline, at least L at every corner (1073 mV at
 fastn_hot, the least), and the write trip at fastn_hot, where the cell
 writes most easily, at most L less 100 mV as mean plus four sigma over 50
 samples (794 mV, below under Bitcell margins).
+
+The energy bench (benches/energy/energy_bench.py) plays the read bench's
+sequence at tt twice, once on the macro and once on a copy of its top level
+in which each block's supply passes through its own 0 V source. The copy is
+typed out by scripts/gen_batram.py beside the macro's netlist and is never
+part of the macro, and the drawn blocks keep their extractions in it. Each
+block's figure is taken over the same cycle as the read energy above, CI run
+(doc/notes/energy.md):
+
+| Block | Energy per read (pJ) | Share (%) |
+|---|---|---|
+| Core, with its precharge and equalize row | 1.040 | 15.5 |
+| Row decoder, with the address latches | 0.778 | 11.6 |
+| Control, with the WRITE latch and the SAE driver | 1.768 | 26.4 |
+| Sense timer | 0.072 | 1.1 |
+| 16 write drivers | 0.133 | 2.0 |
+| 16 sense amplifiers | 2.130 | 31.8 |
+| 16 output latches, with the Q and QB loads | 0.773 | 11.5 |
+| Sum of the blocks | 6.694 | |
+| Macro without meters | 6.694 | |
+
+The sum differs from the unmetered read by 0.002% (project row
+energy_breakdown, at most 0.5%). The SAE line's charge is counted in control,
+whose SAE driver charges the line and the 16 amplifiers' SAE gates (0.55 pJ
+from the timer output to the CLK fall). The charge that the amplifiers' input
+gates take from the high bitlines when SAE rises is put back by the core's
+precharge (0.85 pJ of the core's 1.04 pJ falls while precharge is on), with
+about 2% of it returned through the amplifiers' supply while they reset. The
+low bitline of every column falls to ground on every read, because the word
+line stays high until the CLK fall.
 
 ![Read of row 15 at ss_hot](plots/read_ss_hot.png)
 
@@ -123,16 +153,16 @@ the bitline slew of one extracted column, each normalised to tt.
 
 | Corner | Stage (ns) | Stage / tt | Word line to SAE (ns) | Word line to SAE / tt | Bitline slew (mV/ns) | 1 / slew, / tt | VDD / slew, / tt |
 |---|---|---|---|---|---|---|---|
-| tt | 0.161 | 1.000 | 0.267 | 1.000 | 6461 | 1.000 | 1.000 |
-| ss_hot | 0.246 | 1.527 | 0.389 | 1.459 | 3578 | 1.806 | 1.625 |
-| ff_cold | 0.107 | 0.667 | 0.188 | 0.705 | 10532 | 0.613 | 0.675 |
-| fastn_hot | 0.182 | 1.131 | 0.310 | 1.162 | 4920 | 1.313 | 1.182 |
-| slown_cold | 0.214 | 1.333 | 0.337 | 1.266 | 4733 | 1.365 | 1.229 |
+| tt | 0.161 | 1.000 | 0.266 | 1.000 | 8195 | 1.000 | 1.000 |
+| ss_hot | 0.246 | 1.527 | 0.389 | 1.459 | 4578 | 1.790 | 1.611 |
+| ff_cold | 0.107 | 0.667 | 0.188 | 0.705 | 13242 | 0.619 | 0.681 |
+| fastn_hot | 0.182 | 1.131 | 0.310 | 1.163 | 6274 | 1.306 | 1.176 |
+| slown_cold | 0.214 | 1.333 | 0.337 | 1.266 | 6002 | 1.366 | 1.229 |
 
-The stage follows VDD / slew within 1% at ff_cold and within 4 to 9%
+The stage follows VDD / slew within 2% at ff_cold and within 4 to 8%
 elsewhere. The word line to SAE also holds the SAE gate and driver, which
 follow logic delay, so it tracks less closely, and the split at SAE still
-spreads from 1187 mV at ss_hot to 1593 mV at ff_cold
+spreads from 1391 mV at ss_hot to 1810 mV at ff_cold
 (doc/notes/sense_timer.md).
 
 ## Core and area
@@ -168,8 +198,10 @@ positions, so that they stack under the core's precharge row by abutment in
 that order. The column-wide lines (wen, le, le_n, sae) and the supplies run
 across each cell on met2, so 16 abutted cells make the line. The sense
 amplifier's input pair and latch NMOS pair are each a two-row common centroid
-with dummies (dummy-A-B-dummy over dummy-B-A-dummy), and the whole amplifier
-is drawn as a mirror image about the column's middle.
+with dummies on diffusion strips that run down the cell (dummy-A-B-dummy
+beside dummy-B-A-dummy), and the whole amplifier is drawn as a mirror image
+about the column's middle. bl and blb couple 0.40 fF to each other in its
+extraction (doc/notes/sense_amp_layout.md).
 
 Sizes, device counts and extracted wiring from `signoff run
 signoff/column.toml` in the CI run:
@@ -177,26 +209,29 @@ signoff/column.toml` in the CI run:
 | Cell | Size (um) | Area (um2) | Devices | Wiring, extracted (fF) |
 |---|---|---|---|---|
 | write_driver | 6.00 x 4.65 | 27.90 | 14 | 10.4 |
-| sense_amp | 6.00 x 13.315 | 79.89 | 18 and 8 dummies | 27.8 |
-| output_latch | 6.00 x 4.275 | 25.65 | 12 | 6.5 |
-| one column stack | 6.00 x 22.24 | 133.44 | | |
+| sense_amp | 6.00 x 9.02 | 54.12 | 18 and 8 dummies | 21.1 |
+| output_latch | 6.00 x 3.375 | 20.25 | 12 | 5.5 |
+| one column stack | 6.00 x 17.045 | 102.27 | | |
 
 Each cell passes DRC in KLayout (sky130A_mr.drc) and Magic's full rules and
-LVS in netgen, on its own (`signoff run signoff/column.toml`, CI run). 16
-columns under the core's foot passed the kit's KLayout deck as one scratch
-cell, run by hand outside CI (doc/notes/column_layout.md). Each cell holds one project
+LVS in netgen, on its own (`signoff run signoff/column.toml`, CI run). The
+core with 16 column stacks under its foot passed the kit's KLayout deck as
+one flattened scratch cell, run by hand outside CI on commit 76d7a6d
+(doc/notes/sense_amp_layout.md). Each cell holds one project
 row alone at every corner, on its extraction:
 
 | Row | Limit | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|---|
-| Sense amplifier's own layout offset, \|extracted - schematic\|, each the mean of the latch holding 1 and 0, no mismatch (mV) | at most 1 | 0.020 | 0.078 | 0.137 | 0.059 | 0.059 |
+| Sense amplifier's own layout offset, \|extracted - schematic\|, each the mean of the latch holding 1 and 0, no mismatch (mV) | at most 1 | 0.469 | 0.371 | 0.547 | 0.566 | 0.176 |
 | Write driver, WEN at 50% to the written cell flipping, 16-cell bitline (ns) | at most 1.0 | 0.352 | 0.567 | 0.227 | 0.421 | 0.443 |
-| Output latch, input at 50% to the later of Q and QB at 50%, inv_1 and 5 fF (ns) | at most 0.40 | 0.254 | 0.363 | 0.184 | 0.304 | 0.309 |
+| Output latch, input at 50% to the later of Q and QB at 50%, inv_1 and 5 fF (ns) | at most 0.40 | 0.265 | 0.381 | 0.192 | 0.308 | 0.336 |
 
 The 1 mV limit is a tenth of the offset budget, which is kept for mismatch.
 The write driver's limit leaves more than 3 ns of the word line's 4.4 ns at
 ss_hot, and the output latch's is the read budget's step from the
-amplifier's decision to Q and QB.
+amplifier's decision to Q and QB. The latch bench drives each input from an
+inv_1 loaded with 45 fF, which gives at least the mean latch time behind the
+extracted amplifier in the offset bench at every corner (doc/notes/column_layout.md).
 
 ![Two column stacks under the core's foot](column_stack.png)
 
@@ -208,12 +243,14 @@ three column cells' area_um2):
 | Block | Area (um2) |
 |---|---|
 | Core, with its tap rows and precharge row | 1954.8 |
-| 16 column stacks (96.0 x 22.24 um) | 2135.0 |
-| Drawn so far | 4089.8 |
+| 16 column stacks (96.0 x 17.045 um) | 1636.3 |
+| Drawn so far | 3591.1 |
 
-The column stacks are 22.24 um high against the 15 um planned, mostly
-because the sense amplifier's two common-centroid pairs take four diffusion
-rows and three crossing bands (13.3 um against 7 um). The decoder, control
+The column stacks are 17.045 um high against the 15 um planned (22.24 um
+before the sense amplifier was redrawn and the output latch resized). The
+sense amplifier is 9.02 um high against an aim of 8 um, because its two
+common-centroid pairs with their dummies take 7.1 um of strip before the
+PMOS row. The decoder, control
 and timer are not drawn, so the macro's whole area is not known yet. The
 BIST, hardened apart from the macro, takes a die of 123.2 x 123.2 um (15,170
 um2) with 757 cells (below).
@@ -222,19 +259,25 @@ um2) with 757 cells (below).
 
 Offset bench (`benches/offset.sp`) on the extracted sense amplifier and
 output latch, CI run, 30 mismatch samples a corner, input common mode about
-VDD - 55 mV. The schematic line is the CI run of commit 42f99d9, before the
-amplifier was drawn.
+VDD - 55 mV. The former drawing's line is the CI run of commit 063f5b3, and
+the schematic line the CI run of commit 42f99d9, before the amplifier was
+drawn.
 
 | Corner | tt | ss_hot | ff_cold | fastn_hot | slown_cold |
 |---|---|---|---|---|---|
-| Offset sigma, drawn (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
+| Offset sigma, drawn (mV) | 6.53 | 6.15 | 6.35 | 6.66 | 5.87 |
+| Offset sigma, former drawing (mV) | 8.77 | 8.03 | 8.58 | 8.93 | 7.81 |
 | Offset sigma, schematic (mV) | 7.54 | 7.47 | 7.22 | 7.92 | 6.81 |
 
-The drawn amplifier's sigma is 8 to 19% higher, because each side is two
-fingers and the kit scales a device's threshold mismatch by a factor of its
-own width. The mean of the 30 samples is -2.4 to -4.5 mV with the same seeds
-at every corner, about 1.5 mV of it from the output latch holding 1 at the
-start of every search. A run with no mismatch read -1.6 mV at tt (`signoff sim signoff/batram.toml offset --corner tt --samples 0`, outside CI).
+Thirty samples estimate a sigma to about 13%, and these 30 sit low. With 100
+samples at fastn_hot, the worst corner, the drawn amplifier reads 7.77 mV,
+its schematic 7.03 mV and the former drawing 9.37 mV (`signoff sim
+signoff/batram.toml offset --samples 100 --corner fastn_hot`, outside CI,
+doc/notes/sense_amp_layout.md). The mean of the 30 samples is -0.9 to 1.6 mV
+with the same seeds at every corner. The output latch pulls each search
+toward the value that it holds, 1 at the start of every search, and a run
+with no mismatch read -1.6 mV at tt (`signoff sim signoff/batram.toml offset
+--corner tt --samples 0`, outside CI).
 
 ## Bitcell margins
 
@@ -323,25 +366,26 @@ row decoder's own word-line driver, the onset is where that line crosses
 zero, and the knee puts the split through the column's own time to 85% of its
 full split. The offset sigma is a Pelgrom estimate over the sense amplifier's
 input and latch pairs (7.78 mV at every corner, the fingers of each side
-summed, against 7.81 to 8.93 mV in the offset bench's 30 samples on the drawn
-amplifier). The model bench also makes one read of the farthest word on the
+summed, against 5.87 to 6.66 mV in the offset bench's 30 samples on the drawn
+amplifier and 7.77 mV with 100 samples at fastn_hot). The model bench also makes one read of the farthest word on the
 whole macro in transistors at the same corner. Model bench, CI run:
 
 | Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Slew (mV/ns) | Onset (ns) | Full split (mV) | Knee | Model access (ns) | Transistor read, model bench (ns) | Read bench access (ns) | Access error (%) | Model split (mV) | Transistor split (mV) | Split error (%) | Model margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.450 | 0.267 | 0.432 | 6461 | 0.028 | 1627 | 6.25 | 1.149 | 1.155 | 1.155 | 0.56 | 1414 | 1406 | 0.52 | 1367 |
-| ss_hot | 0.632 | 0.389 | 0.666 | 3578 | 0.041 | 1471 | 5.67 | 1.687 | 1.688 | 1.698 | 0.09 | 1175 | 1185 | 0.88 | 1128 |
-| ff_cold | 0.329 | 0.188 | 0.290 | 10532 | 0.016 | 1779 | 6.95 | 0.807 | 0.813 | 0.810 | 0.71 | 1625 | 1587 | 2.39 | 1578 |
-| fastn_hot | 0.548 | 0.310 | 0.550 | 4920 | 0.030 | 1456 | 5.72 | 1.408 | 1.414 | 1.421 | 0.43 | 1251 | 1244 | 0.55 | 1204 |
-| slown_cold | 0.529 | 0.337 | 0.534 | 4733 | 0.045 | 1470 | 7.25 | 1.400 | 1.414 | 1.417 | 0.98 | 1293 | 1302 | 0.63 | 1247 |
+| tt | 0.450 | 0.266 | 0.418 | 8195 | 0.027 | 1776 | 6.04 | 1.134 | 1.117 | 1.116 | 1.56 | 1651 | 1614 | 2.32 | 1605 |
+| ss_hot | 0.632 | 0.389 | 0.649 | 4578 | 0.042 | 1601 | 5.36 | 1.669 | 1.634 | 1.642 | 2.13 | 1399 | 1390 | 0.71 | 1353 |
+| ff_cold | 0.329 | 0.188 | 0.283 | 13242 | 0.014 | 1943 | 6.77 | 0.800 | 0.791 | 0.788 | 1.15 | 1864 | 1794 | 3.90 | 1818 |
+| fastn_hot | 0.548 | 0.310 | 0.522 | 6274 | 0.030 | 1589 | 5.50 | 1.380 | 1.355 | 1.360 | 1.87 | 1463 | 1435 | 1.95 | 1416 |
+| slown_cold | 0.529 | 0.337 | 0.523 | 6002 | 0.045 | 1599 | 6.76 | 1.388 | 1.365 | 1.369 | 1.65 | 1501 | 1494 | 0.52 | 1455 |
 
 The rows are model_agreement, |model - transistor| / transistor at most 15%
 at every corner, model_split, the same for the split, and model_access, the
 model's own access at most 2.05 ns at ss_hot. The model bench's transistor
 read starts from set node voltages, so it differs a little from the read
 bench's access, which follows a read of the nearest word. The full split is
-below VDD because BLB follows BL down through their coupling in the drawn
-sense amplifier (doc/notes/sense_amp_layout.md).
+a little below VDD because BLB follows BL down through what coupling is left
+between them (0.40 fF in the drawn sense amplifier, 2.38 fF before it was
+redrawn, when the full split was 1471 mV at ss_hot; doc/notes/sense_amp_layout.md).
 
 ![Model against transistors](plots/model_agreement.png)
 
@@ -391,7 +435,7 @@ extraction carries the slip.
 |---|---|---|---|
 | write_driver_wrong_bitline | the write driver pulls down the wrong bitline, in its schematic and its layout | read_energy at tt | caught: the read bench at tt printed no energy |
 | sense_clocked_by_clk | the sense amplifiers clocked by CLK instead of SAE | read_access at ss_hot | caught: the read bench at ss_hot found no Q or QB edge |
-| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | caught: model access 3.145 ns |
+| sae_driver_long_channel | the SAE driver PMOS drawn at 1.5 um length instead of 0.15 um | model_access at ss_hot | caught: model access 3.135 ns |
 | core_bitline_contact_missing | a bitline contact left out of the core's layout | lvs | caught: in signoff run signoff/core.toml, LVS finds bl5 missing two device terminals |
-| sense_amp_drain_detour | one input drain of the sense amplifier taken the long way round on met1, no connection changed | sense_amp_layout_offset | caught: in signoff run signoff/column.toml, 6.6 to 9.7 mV against 1 mV, with LVS matching |
+| sense_amp_drain_detour | one input drain of the sense amplifier taken the long way round on met1, no connection changed | sense_amp_layout_offset | caught: in signoff run signoff/column.toml, 2.0 to 3.0 mV against 1 mV, with LVS matching |
 | bist_ignores_qb | the BIST's compare ignores QB | bist_bench at tt | caught: failures = 1 (the stuck QB bit) |

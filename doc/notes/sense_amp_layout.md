@@ -43,7 +43,7 @@ Each band (_sense_band) has four met2 tracks, and every track carries one net on
 
 ## Layout offset testbench
 
-The row sense_amp_layout_offset holds the offset that the drawing adds to the circuit. The command bench benches/layout_offset/layout_offset.py writes four decks from benches/layout_offset/search.sp, which is the offset search of benches/offset.sp (bisection of v(bl)-v(blb) over +-80 mV in 12 steps, the same bitline sources, SAE buffer and loads) with no mismatch. It searches the extracted amplifier from the sign-off netlist and the schematic one, read from cells/sense_amp.spice under the name sense_amp_schematic. Each view is searched once with the output latch holding 1 and once holding 0, because the latch's input loading alone pulls the result about 1.5 mV (up to 2.9 mV at ff_cold) toward the value it holds. The mean of the two searches cancels that pull, and the figure is
+The row sense_amp_layout_offset holds the offset that the drawing adds to the circuit. The command bench benches/layout_offset/layout_offset.py writes four decks from benches/layout_offset/search.sp, which is the offset search of benches/offset.sp (bisection of v(bl)-v(blb) over +-80 mV in 12 steps, the same bitline sources, SAE buffer and loads) with no mismatch. It searches the extracted amplifier from the sign-off netlist and the schematic one, read from cells/sense_amp.spice under the name sense_amp_schematic. Each view is searched once with the output latch holding 1 and once holding 0, because the latch's input loading alone pulls the result about 2.1 mV (up to 3.5 mV at ff_cold, with the resized output latch) toward the value it holds. The mean of the two searches cancels that pull, and the figure is
 
     layout_offset_mv = |mean extracted - mean schematic|
 
@@ -95,6 +95,8 @@ Sixteen copies side by side as one flattened scratch top cell, and the stack tha
 | Split at SAE, ss_hot / tt | 1187 / 1410 mV | 1391 / 1619 mV |
 
 The read figures come from `signoff sim signoff/batram.toml read --corner tt,ss_hot -j 2`, on the whole macro with the column circuits drawn. The model bench's rows still hold (`signoff sim signoff/batram.toml model --corner tt,ss_hot -j 2`, model_agreement 2.2%, model_split 2.3%, model_access 1.676 ns at ss_hot).
+
+With the resized output latch merged as well (commit f6d918e), the CI run of that commit gives a layout offset of 0.469, 0.371, 0.547, 0.566 and 0.176 mV at tt, ss_hot, ff_cold, fastn_hot and slown_cold, the drain detour 2.03 to 3.05 mV, read access 1.642 ns at ss_hot, read energy 6.69 pJ at tt, and a column stack 17.045 um high (16 stacks, 1636 um2).
 
 ## Drawn against schematic
 
