@@ -135,12 +135,15 @@ sense_amp`). The output latch was resized for its load of one inv_1 and 5 fF
 
 Read access at ss_hot was 1.36 ns in the CI run of commit 42f99d9, on the
 extracted core with schematic column circuits, 1.48 ns with the dummy word
-line's 32 gates and the replica bitline on the timer, and 1.70 ns in the CI
-run of commit 063f5b3 with the column circuits first drawn. It is 1.64 ns in
-this CI run. Read energy at tt went from 5.77 pJ (commit 42f99d9) to 7.10 pJ
-(commit 063f5b3), and is 6.69 pJ in this CI run. The energy bench splits the
-read at tt by block instance, each block's supply through its own meter in a
-bench-side copy of the macro (doc/notes/energy.md); in this CI run:
+line's 32 gates and the replica bitline on the timer (`signoff sim`, outside
+CI), and 1.70 ns in the CI run of commit 063f5b3 with the column circuits
+first drawn. It is 1.64 ns in this CI run. Read energy at tt went from 5.77
+pJ (commit 42f99d9) to 7.10 pJ (commit 063f5b3), and is 6.69 pJ in this CI
+run. All of these are on the extracted core (and, from commit 063f5b3, the
+extracted column circuits) with the decoder, control and timer on their
+schematics. The energy bench splits the read at tt by block instance, each
+block's supply through its own meter in a bench-side copy of the macro
+(doc/notes/energy.md); in this CI run, extracted core and columns:
 
 | Block | Energy (pJ) | Share (%) |
 |---|---|---|
@@ -196,7 +199,7 @@ These commands do all the set-up and the main work, from the project's root:
 | `make all` | builds the BIST library and every drawn block's GDS |
 | `make layout-png` | renders doc/sram_core.png and doc/column_stack.png from the GDS with KLayout's Python module |
 | `make retention` | draws the layouts, writes every word at 1.62 V, lowers VDD to 1.0 V with CLK held low and reads back, at ss_hot and ff_cold (about 13 minutes) |
-| `make plots RUN_LABEL="..."` | installs matplotlib in build/plotvenv and draws doc/plots/ from the run in build/signoff/batram |
+| `make plots RUN_LABEL="..."` | after a `signoff run signoff/batram.toml`, installs matplotlib in build/plotvenv and draws doc/plots/ from that run's folder, build/signoff/batram (it stops with an error when there is no run) |
 | `make bitcell200` | draws the layouts and runs the bitcell margins with 200 mismatch samples |
 
 The project needs these tools on the machine: the SKY130 PDK under

@@ -109,8 +109,9 @@ sequence at tt twice, once on the macro and once on a copy of its top level
 in which each block's supply passes through its own 0 V source. The copy is
 typed out by scripts/gen_batram.py beside the macro's netlist and is never
 part of the macro, and the drawn blocks keep their extractions in it. Each
-block's figure is taken over the same cycle as the read energy above, CI run
-(doc/notes/energy.md):
+block's figure is taken over the same cycle as the read energy above. CI
+run, extracted core and columns with the decoder, control and timer on their
+schematics (doc/notes/energy.md):
 
 | Block | Energy per read (pJ) | Share (%) |
 |---|---|---|

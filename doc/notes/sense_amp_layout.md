@@ -181,3 +181,7 @@ Each attempt's offset is from `signoff sim signoff/column.toml layout_offset --c
 **Band positions.** Moving either band by 50 to 300 nm with the same crossovers never lowered the predicted offset by more than 0.1 mV. The figure comes from the crossovers' neighbours more than from the distance between the bands.
 
 **DRC.** The first runs found met1 and met2 notches where a line's via, a crossover's via and a drain contact came close, bl's upper gate contact too close to bl_drain's drain contact, a lower gate contact too close to the tail's li, and the tail line's contact too close to the vss rail's via. The pads were joined or widened, bl's line moved out to x = 1.75 um, the lower gate contacts moved to y = -2.39 um, and the vss rail to y = -1.45 um.
+
+**Fault patch after the helpers moved.** When the contact, via and tap helpers moved into layout/drawing.py, the context lines of tests/faults/sense_amp_drain_detour.patch no longer matched and `git apply --check` refused it, so the fault would have failed to apply in CI. It was written again against the moved helpers, and the patched former drawing gave the same GDS as before by an XOR of every layer in KLayout. It was rewritten once more for this drawing.
+
+**Sigma read from 30 samples.** With 30 samples the redrawn amplifier first read 6.53 mV at fastn_hot, a quarter under the former drawing's 8.93 mV with the same sizes, which the drawing alone could not explain. 100 samples gave 7.73 mV, and the former drawing, never run with 100 before, 9.37 mV (Drawn against schematic). Each sizing or drawing change is now judged on 100 samples at the worst corner, and the 30 in CI are read as a check only.
