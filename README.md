@@ -59,7 +59,7 @@ means the C-only extractions of the drawn core and of the three drawn column
 circuits, with the decoder, control and timer on their schematics (signoff's
 table says "on the schematic" for such rows, because those blocks are not
 drawn). The bitcell margins with 200 samples are from one `make bitcell200`
-run outside CI on the same cell, which has not changed since.
+run outside CI on a fresh clone of commit e334e76 (2026-12-26).
 
 | Figure | Condition | Limit | Result | From | Status |
 |---|---|---|---|---|---|
@@ -183,9 +183,15 @@ long way round on met1 (its layout offset reads 2.0 to 3.0 mV, LVS still
 matching), and a BIST whose compare ignores QB (bist_bench at tt is missed).
 
 Data retention at 1.0 V with CLK held low, `make retention` outside CI at
-ss_hot and ff_cold, read back all 512 Q and QB levels right at both
-(doc/datasheet.md). That record was made on the extracted core with schematic
-column circuits and has not been repeated since they were drawn.
+ss_hot and ff_cold on a fresh clone of commit e334e76, read back all 512 Q and
+QB levels right at both, on the extracted core and column circuits
+(doc/datasheet.md). Each README command was run on its own fresh clone of
+that commit with an empty HOME and no `make all` before it: `make bist` (0
+bit errors at tt and at 1.5 V, 12 min 53 s), `make retention` (8 min 44 s),
+`make bitcell200` (10 min 12 s), `make test`, `make layout`, `make all` and
+`make layout-png` (the committed pictures came out byte for byte the same),
+and `make plots`, which stops with "no such file" when no run of
+signoff/batram.toml is in build/, as it should.
 
 ## Using it
 
@@ -198,7 +204,7 @@ These commands do all the set-up and the main work, from the project's root:
 | `make test` | installs pytest in build/venv and runs the tests of the Python extractors and of the model bench's arithmetic |
 | `make all` | builds the BIST library and every drawn block's GDS |
 | `make layout-png` | renders doc/sram_core.png and doc/column_stack.png from the GDS with KLayout's Python module |
-| `make retention` | draws the layouts, writes every word at 1.62 V, lowers VDD to 1.0 V with CLK held low and reads back, at ss_hot and ff_cold (about 13 minutes) |
+| `make retention` | draws the layouts, writes every word at 1.62 V, lowers VDD to 1.0 V with CLK held low and reads back, at ss_hot and ff_cold (about 9 minutes on two cores) |
 | `make plots RUN_LABEL="..."` | after a `signoff run signoff/batram.toml`, installs matplotlib in build/plotvenv and draws doc/plots/ from that run's folder, build/signoff/batram (it stops with an error when there is no run) |
 | `make bitcell200` | draws the layouts and runs the bitcell margins with 200 mismatch samples |
 

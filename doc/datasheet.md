@@ -285,8 +285,9 @@ with no mismatch read -1.6 mV at tt (`signoff sim signoff/batram.toml offset
 Mean less four sigma over mismatch samples, on the schematic cell. The
 50- and 30-sample lines are from the CI run. The 200-sample lines are from one
 `make bitcell200` run outside CI (`signoff sim signoff/batram.toml read_snm
-write_trip hold_snm -j 2 --samples 200`, made with the first cut,
-doc/notes/bitcell.md) on the same cell, which has not changed since.
+write_trip hold_snm -j 2 --samples 200`) on a fresh clone of commit e334e76 on
+2026-12-26, which gave the same figures as the first cut's run
+(doc/notes/bitcell.md) on the same cell.
 
 | Figure | Condition | Samples | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit (mV) |
 |---|---|---|---|---|---|---|
@@ -331,7 +332,8 @@ listed in signoff/pending.
 ## Data retention
 
 Retention bench (`benches/retention/retention.sp`, `make retention`, run
-outside CI on the extracted core). Every word is written with its own
+outside CI on the extracted core and column circuits, with the decoder,
+control and timer on their schematics). Every word is written with its own
 pattern at 1.62 V. CLK is then held low and every input is taken low, VDD
 falls to 1.0 V in 20 ns, stays there for 100 ns and rises again in 20 ns,
 and every word is read back at 1.62 V. The bench cells share the macro's
@@ -339,14 +341,14 @@ supply, so no input rises above its rail.
 
 | Corner | Process, T | Lowest VDD | Far-end word line during the dip | Wrong Q and QB levels |
 |---|---|---|---|---|
-| ss_hot | ss, 125 C | 1.0 V | 8.4 uV | 0 of 512 |
-| ff_cold | ff, -40 C | 1.0 V | 23 nV | 0 of 512 |
+| ss_hot | ss, 125 C | 1.0 V | 12.5 uV | 0 of 512 |
+| ff_cold | ff, -40 C | 1.0 V | 0.92 uV | 0 of 512 |
 
 Run: `make retention` (`signoff sim benches/retention/retention.toml
-retention --corner ss_hot,ff_cold --at vdd=1.62`) on 2026-12-25, on the
-extracted core with the column circuits still schematics. It has not been
-repeated since they were drawn. The hold SNM above gives the cell's own
-margin at 1.0 V.
+retention --corner ss_hot,ff_cold --at vdd=1.62`) on a fresh clone of commit
+e334e76 on 2026-12-26, 8 min 44 s on two cores. The record of 2026-12-25, with
+the column circuits still schematics, also read 0 of 512 at both corners. The
+hold SNM above gives the cell's own margin at 1.0 V.
 
 ## Real-number model
 
